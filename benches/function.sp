@@ -1,0 +1,27 @@
+tripler at code 8, 2.2 GHz, +3 dBm available
+.include netlist/tripler.spice
+
+* SUPPLY
+Vdd vsup 0 {vdd}
+Lsup vsup vddl 1n
+Rsup vddl VDD 0.5
+
+* SOURCE AND LOAD
+Vin src 0 SIN(0 0.89337 2.2e9)
+Rsrc src RFIN 50
+Rload RFOUT 0 50
+
+* TRIM PINS AT CODE 8
+VT0 T0 0 0
+VT1 T1 0 0
+VT2 T2 0 0
+VT3 T3 0 {vdd}
+
+Xdut RFIN RFOUT T0 T1 T2 T3 VDD 0 tripler
+
+.save v(RFOUT)
+.control
+tran 1p 35.05n 0 2p
+wrdata function.txt v(RFOUT)
+.endc
+.end

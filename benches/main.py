@@ -1,0 +1,108 @@
+"""Main bench: trim, then long captures at 1.9, 2.2 and 2.4 GHz at the picked code, and S11."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from tripler.capture import CAPTURE, ngspice_capture, run_ngspice, write_deck
+from tripler.harmonics import extract, read_wrdata
+from tripler.measure import phasors, return_loss_db, skew_deg
+from tripler.trim import run_procedure
+
+FREQUENCIES = (1.9e9, 2.2e9, 2.4e9)
+SETTLE = 25e-9
+PERIODS = 16
+TAIL = 20e-12
+SAVES = ("v(RFOUT)", "v(RFIN)", "v(src)", "v(VDD)", "i(Vdd)", "v(xdut.iout)",
+         "v(xdut.xcore.v2b)", "v(xdut.xcore.gn)")
+
+
+def nominal_header(folder):
+    """The corner's header, with the kit's nominal sections in place of the mismatch ones."""
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not os.environ.get("SIGNOFF_SEED"):
+        return header
+    nominal = folder / "nominal_header.spice"
+    nominal.write_text(header.read_text().replace("_mismatch", ""))
+    return nominal
+
+
+def long_capture(folder, code, f0):
+    """Waveforms of SAVES over 16 periods after 25 ns of settling."""
+    stop = SETTLE + PERIODS / f0 + TAIL
+    deck = folder / f"long_{f0 / 1e9:.1f}.sp"
+    write_deck(deck, stop, code, f0, saves=SAVES)
+    run_ngspice(deck, deck.with_suffix(".log"), outputs=[CAPTURE])
+    columns = 2 * len(SAVES)
+    waves = {}
+    for index, name in enumerate(SAVES):
+        t, v = read_wrdata(folder / CAPTURE, columns, 2 * index + 1)
+        waves[name] = v
+    return t, waves
+
+
+def small_signal_return_loss(folder, code):
+    deck = folder / "s11.sp"
+    write_deck(deck, None, code, 2.2e9, saves=("v(RFIN)",),
+               extra_lines=["ac lin 26 1.9e9 2.4e9", "let rl = -db(2*v(RFIN)-1)", "wrdata s11.txt rl"])
+    run_ngspice(deck, folder / "s11.log", outputs=["s11.txt"])
+    frequency, loss = read_wrdata(folder / "s11.txt")
+    if len(loss) != 26:
+        raise RuntimeError(f"S11 sweep gave {len(loss)} points, not 26")
+    return float(np.min(loss))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code = run_procedure(lambda windows, stop, f0: ngspice_capture(
+        windows, stop, f0, workdir=folder, header=nominal_header(folder))).code
+    print(f"code = {code}")
+
+    h3, fund, second, driven, power, ripple_f, ripple_2f, iout = [], [], [], [], [], [], [], []
+    for f0 in FREQUENCIES:
+        t, waves = long_capture(folder, code, f0)
+        tag = f"{f0 / 1e9:.1f}".replace(".", "g")
+        spectrum = extract(t, waves["v(RFOUT)"], f0, SETTLE, PERIODS)
+        for k in (1, 2, 3):
+            print(f"h{k}_dbm_{tag} = {spectrum.dbm(k):.3f}")
+        h3.append(spectrum.dbm(3))
+        fund.append(spectrum.fund_sup_db)
+        second.append(spectrum.h2_sup_db)
+
+        duration = PERIODS / f0
+        tones = lambda name, freqs: phasors(t, waves[name], freqs, SETTLE, duration)
+        source, port = tones("v(src)", [f0])[f0], tones("v(RFIN)", [f0])[f0]
+        driven.append(return_loss_db(source, port))
+        power.append(-tones("i(Vdd)", [0])[0].real * vdd * 1e3)
+        supply = tones("v(VDD)", [f0, 2 * f0])
+        ripple_f.append(abs(supply[f0]) * 1e3)
+        ripple_2f.append(abs(supply[2 * f0]) * 1e3)
+        iout.append(tones("v(xdut.iout)", [0])[0].real / vdd)
+        if f0 == max(FREQUENCIES):
+            drive = tones("v(xdut.xcore.v2b)", [f0])[f0]
+            gate = tones("v(xdut.xcore.gn)", [f0])[f0]
+            print(f"skew_deg_2g4 = {skew_deg(drive, gate):.2f}")
+
+    print(f"h3_min_dbm = {min(h3):.3f}")
+    print(f"fund_sup_min_db = {min(fund):.3f}")
+    print(f"h2_sup_min_db = {min(second):.3f}")
+    print(f"rl_driven_min_db = {min(driven):.3f}")
+    print(f"power_mw = {max(power):.3f}")
+    print(f"vdd_ripple_f_mv = {max(ripple_f):.3f}")
+    print(f"vdd_ripple_2f_mv = {max(ripple_2f):.3f}")
+    print(f"iout_dc_min_frac = {min(iout):.4f}")
+    print(f"iout_dc_max_frac = {max(iout):.4f}")
+    print(f"rl_min_db = {small_signal_return_loss(folder, code):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

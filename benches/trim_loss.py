@@ -1,0 +1,39 @@
+"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 25 ns."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tripler.capture import ngspice_capture
+from tripler.harmonics import extract
+from tripler.trim import CODES, run_procedure, schedule
+
+F0 = 2.2e9
+DWELL = 25e-9
+PERIODS = 16
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    picked = run_procedure(lambda windows, stop, f0: ngspice_capture(windows, stop, f0, workdir=folder)).code
+
+    windows, stop = schedule(F0, settle_first=DWELL, hold=DWELL, periods=PERIODS)
+    captures = ngspice_capture(windows, stop, F0, workdir=folder)
+    suppression = {code: extract(*captures[code], F0, start, PERIODS).fund_sup_db
+                   for code, _, start, _ in windows}
+    best = max(CODES, key=lambda code: suppression[code])
+    for code in CODES:
+        print(f"fund_sup_c{code}_db = {suppression[code]:.3f}")
+    print(f"code = {picked}")
+    print(f"best_code = {best}")
+    print(f"loss_db = {suppression[best] - suppression[picked]:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

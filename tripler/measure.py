@@ -1,0 +1,49 @@
+"""Phasors and the figures built on them: return loss, skew, sideband growth."""
+
+import math
+
+import numpy as np
+
+from .harmonics import CaptureError
+
+WHOLE_TOLERANCE = 1e-6
+POINTS_PER_CYCLE = 32       # of the highest frequency asked for
+
+
+def phasors(t, v, freqs, start, duration):
+    """Complex peak amplitudes of v at each frequency over [start, start + duration].
+
+    Every frequency must fit a whole number of cycles in the window.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise CaptureError("capture holds NaN or inf")
+    if t[0] > start or t[-1] < start + duration * (1 - WHOLE_TOLERANCE):
+        raise CaptureError(f"truncated capture: {t[0]:.6g}..{t[-1]:.6g} s does not cover "
+                           f"{start:.6g}..{start + duration:.6g} s")
+    for f in freqs:
+        cycles = f * duration
+        if f > 0 and abs(cycles - round(cycles)) > WHOLE_TOLERANCE * max(1.0, cycles):
+            raise CaptureError(f"{f:.6g} Hz makes {cycles:.6f} cycles in the window, not a whole number")
+    points = int(math.ceil(POINTS_PER_CYCLE * max(freqs) * duration))
+    grid = start + np.arange(points) * (duration / points)
+    samples = np.interp(grid, t, v)
+    return {f: complex(np.mean(samples) if f == 0 else
+                       2 * np.mean(samples * np.exp(-2j * np.pi * f * (grid - start))))
+            for f in freqs}
+
+
+def return_loss_db(source, port):
+    """Return loss of a port fed from a 50 ohm source, from the source's open voltage and the port's."""
+    gamma = (2 * port - source) / source
+    return -20 * math.log10(abs(gamma))
+
+
+def skew_deg(v2, gate):
+    """Phase of the outer gate's swing against the inverse of V2, wrapped to +-180 degrees."""
+    return math.degrees(np.angle(gate / -v2))
+
+
+def sideband_dbc(carrier, lower, upper):
+    """Mean of the two sidebands' powers against the carrier, dB."""
+    return 10 * math.log10((abs(lower) ** 2 + abs(upper) ** 2) / 2 / abs(carrier) ** 2)

@@ -1,0 +1,106 @@
+"""The trim procedure: one continuous run through the 16 codes, then the pick."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+from .harmonics import extract
+
+CODES = range(16)
+CENTRE = 8                  # design centre, and what unconnected trim pins read
+TIE_DB = 0.05
+PERIODS = 4
+TAIL = 20e-12               # run past the last window, so it lies wholly inside
+
+
+class TrimError(RuntimeError):
+    """The procedure could not pick a code; there is no default."""
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    code: int
+    h1_dbm: dict
+    h3_dbm: dict
+    scores: dict            # H3 - H1, dB
+
+
+def pick_code(scores):
+    """Code with the greatest H3-H1; ties within 0.05 dB go nearest 8, then lower."""
+    missing = sorted(set(CODES) - set(scores))
+    extra = sorted(set(scores) - set(CODES))
+    if missing or extra:
+        raise TrimError(f"scores must cover codes 0..15 exactly: missing {missing}, unexpected {extra}")
+    bad = [code for code, score in sorted(scores.items()) if not math.isfinite(score)]
+    if bad:
+        raise TrimError(f"scores not finite for codes {bad}")
+    best = max(scores.values())
+    # 1e-9 keeps a spread of exactly 0.05 dB a tie despite rounding
+    tied = [code for code, score in scores.items() if score >= best - TIE_DB - 1e-9]
+    return min(tied, key=lambda code: (abs(code - CENTRE), code))
+
+
+def schedule(f0, settle_first=25e-9, hold=5e-9, periods=PERIODS, codes=CODES):
+    """Windows (code, t_switch, t_capture_start, t_capture_end) and the stop time.
+
+    Code 8 runs from 0 to settle_first; each code then stays through its hold
+    and its capture, and the next code switches in at the capture's end.
+    """
+    windows = []
+    t_switch = settle_first
+    for code in codes:
+        start = t_switch + hold
+        end = start + periods / f0
+        windows.append((code, t_switch, start, end))
+        t_switch = end
+    return windows, t_switch + TAIL
+
+
+def run_procedure(capture, f0=2.2e9):
+    """Run capture(windows, stop, f0) once and pick the code from what it returns.
+
+    capture returns {code: (t, v)} of RFOUT over each code's window, code 8
+    standing before the first switch, or raises.
+    """
+    windows, stop = schedule(f0)
+    try:
+        captures = capture(windows, stop, f0)
+    except Exception as error:
+        raise TrimError(f"capture failed: {error}") from error
+    h1, h3, scores = {}, {}, {}
+    for code, _, start, _ in windows:
+        if code not in captures:
+            raise TrimError(f"capture returned nothing for code {code}")
+        try:
+            spectrum = extract(*captures[code], f0, start, PERIODS)
+        except Exception as error:
+            raise TrimError(f"code {code}: {error}") from error
+        h1[code], h3[code] = spectrum.dbm(1), spectrum.dbm(3)
+        scores[code] = h3[code] - h1[code]
+    return TrimResult(pick_code(scores), h1, h3, scores)
+
+
+def main(argv=None):
+    from .capture import ngspice_capture
+    parser = argparse.ArgumentParser(prog="python3 -m tripler.trim",
+                                     description="Trim procedure on the ngspice back end.")
+    parser.add_argument("--f0", type=float, default=2.2e9, help="input frequency, Hz")
+    parser.add_argument("--pin-dbm", type=float, default=3.0, help="available input power, dBm")
+    parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        result = run_procedure(
+            lambda windows, stop, f0: ngspice_capture(windows, stop, f0, args.pin_dbm, args.workdir),
+            args.f0)
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {result.code}")
+    for code in CODES:
+        print(f"score_c{code} = {result.scores[code]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
