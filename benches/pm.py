@@ -24,8 +24,9 @@ def main():
     code = run_procedure(lambda windows, stop, f0: ngspice_capture(windows, stop, f0, workdir=folder)).code
     print(f"code = {code}")
 
-    # SFFM's phase term is INDEX * sin(2 pi fm t): phase modulation of that index
-    source = f"SFFM(0 {source_amplitude(3.0):.6g} {CARRIER:.12g} {INDEX} {MODULATION:.12g})"
+    # ngspice orders SFFM as (offset, amplitude, modulating tone, index, carrier); its phase
+    # term is INDEX * sin(2 pi fm t), a phase modulation of that index
+    source = f"SFFM(0 {source_amplitude(3.0):.6g} {MODULATION:.12g} {INDEX} {CARRIER:.12g})"
     deck = folder / "pm.sp"
     saves = ("v(RFIN)", "v(RFOUT)")
     write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=source)
@@ -45,7 +46,7 @@ def main():
     # .noise linearises at the quiescent point, which the driven circuit never sits in,
     # so this floor is an estimate
     deck = folder / "noise.sp"
-    write_deck(deck, None, code, CARRIER, saves=("v(RFOUT)",),
+    write_deck(deck, None, code, CARRIER, saves=(),
                extra_lines=[f"noise v(RFOUT) Vin lin 1 {third:.6g} {third:.6g}",
                             "setplot noise1", "wrdata noise.txt onoise_spectrum"])
     run_ngspice(deck, folder / "noise.log", outputs=["noise.txt"])

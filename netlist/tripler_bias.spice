@@ -22,11 +22,11 @@ XM2 VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0 ad=0
 XC2 VBP VDD cap_cmim w=25.8u l=25.8u                      ; 1 pF filter to VDD, so Vsg holds under supply ripple
 
 * VBPB REPLICA
-* Buffer PMOS MP8: 28.1 uA/um at tt (18.2 at ss_cold, 39 at ff_cold), Vsg 0.70 V, about 0.29 V
-* of overdrive. MP8 carries 7 mA at 250 um; at 0.15 V of overdrive (8 uA/um) it would need
-* 875 um and 1 pF of gate, beyond the buffer's 0.6 pF input budget
-XR3 VBPB VSS VSS rppd w=1u l=17.2u b=0                    ; 4.5 kohm, 112 uA at tt
-XM3 VBPB VBPB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=0 ad=0
+* Buffer PMOS MP8 (120 um of 1 um fingers): 58 uA/um at tt, 6.2 mA. At 0.15 V of overdrive
+* (8 uA/um) MP8 would need about 800 um and 1 pF of gate, beyond the buffer's 0.6 pF input
+* budget, so this replica runs at about 0.4 V of overdrive
+XR3 VBPB VSS VSS rppd w=1u l=12.5u b=0                    ; 3.3 kohm, 116 uA at tt
+XM3 VBPB VBPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0 ad=0   ; 58 uA/um, MP8 mirrors it 60:1
 XC3 VBPB VDD cap_cmim w=36.5u l=36.5u                     ; 2 pF filter to VDD; MP8 scales replica noise by its ratio
 
 * WIRE ESTIMATES

@@ -1,24 +1,29 @@
 .subckt tripler_buffer IN RFOUT VBPB VDD VSS
 
 * GAIN DEVICES
-XMN7 OUTN IN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24     ; 50 uA/um at 6 mA, gm/ID 7.5
-XMP8 OUTN PGATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=24  ; sets 6 mA from VBPB, 50 uA/um
+* Wider devices raise the gain but lower BIN's transimpedance faster: the Miller current
+* through Cgd, lagging behind the output pole, loads BIN with about 5 mS at 6.6 GHz.
+* 120 um each gives close to the best product of the two at every corner.
+XMN7 OUTN IN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24       ; 5 um fingers, 52 uA/um at 6.2 mA
+XMP8 OUTN PGATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=120   ; 1 um fingers like the VBPB replica, 52 uA/um
 
 * SELF BIAS
-* The probe is a wire that lets the stability bench break the loop at the gate.
-XRFB OUTN FEEDBACK VSS rppd w=1u l=14u                     ; 3.6 kohm, BIN tau under 1.1 ns
+* VPROBE is a zero-volt probe, a wire when drawn. The stability bench injects through it
+* to break the loop at the gate side of Rfb.
+XRFB OUTN FEEDBACK VSS rppd w=1u l=17u                       ; 4.4 kohm, BIN tau under 1.1 ns at every corner
 VPROBE FEEDBACK IN 0
 
 * PMOS GATE COUPLING
-XC5 IN PGATE cap_cmim w=30u l=30u                          ; 1.35 pF, 0.8 of IN reaches the PMOS gate
-XRB VBPB PGATE VSS rppd w=0.5u l=38.5u                     ; 20 kohm DC feed, tau 27 ns
+XC5 IN PGATE cap_cmim w=30u l=30u                            ; 1.35 pF, 0.81 of IN reaches MP8's gate at 6.6 GHz
+XRB VBPB PGATE VSS rppd w=1u l=19.2u                         ; 5 kohm, PGATE tau 7.5 ns for a quick start-up
 
 * OUTPUT COUPLING
-XC4 OUTN RFOUT cap_cmim w=68u l=68u                        ; 6.9 pF, 3.5 ohm at 6.6 GHz against 50 ohm
+* A smaller C4 adds lag at OUTN, which costs both gain and input resistance
+XC4 OUTN RFOUT cap_cmim w=68u l=68u                          ; 6.9 pF, 3.5 ohm at 6.6 GHz
 
 * PLATE PARASITICS (ESTIMATES)
-CP5 PGATE VSS 12f                                          ; bottom plate of C5
-CP4 RFOUT VSS 42f                                          ; bottom plate of C4
+CP5 PGATE VSS 12f                                            ; bottom plate of C5
+CP4 RFOUT VSS 42f                                            ; bottom plate of C4, swamped by the 50 ohm load
 
 * WIRE ESTIMATES
 CW1 IN VSS 10f

@@ -1,13 +1,17 @@
 .subckt tripler_hpf IN OUT VSS
 
 * T SECTION
-XC2 IN MIDDLE cap_cmim w=38u l=38u                         ; 2.17 pF
-XL1 MIDDLE VSS hpf_inductor l=0.875n
-XC3 MIDDLE OUT cap_cmim w=29u l=29u                        ; 1.26 pF
+* Both bottom plates face MIDDLE, where the inductor tunes their capacitance out.
+* L trades the third harmonic at 5.7 GHz against the cut of the fundamental at 2.4 GHz.
+* With the real core and buffer, 1.2 nH keeps both ends of the band above their limits at
+* every corner; 0.875 nH left 5.7 GHz 4 dB short at sf_hot and ss_cold.
+XC2 IN MIDDLE cap_cmim w=38u l=38u                ; 2.17 pF, IOUT tau stays near 0.9 ns with the core's divider
+XL1 MIDDLE VSS hpf_inductor l=1.2n                ; shunt resonance near 5.5 GHz with the buffer's input
+XC3 OUT MIDDLE cap_cmim w=29u l=29u               ; 1.26 pF, part of BIN's bias tau
 
 * PLATE PARASITICS (ESTIMATES)
-CP2 MIDDLE VSS 17f                                         ; bottom plate of C2
-CP3 MIDDLE VSS 11f                                         ; bottom plate of C3
+CP2 MIDDLE VSS 17f                                ; bottom plate of C2
+CP3 MIDDLE VSS 11f                                ; bottom plate of C3
 
 * WIRE ESTIMATES
 CW1 IN VSS 10f

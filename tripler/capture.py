@@ -80,7 +80,7 @@ def write_deck(path, stop, code_schedule, f0, pin_dbm=3.0, extra_lines=(), saves
              "* TRIM PINS",
              *trim_sources(code_schedule),
              "Xdut RFIN RFOUT T0 T1 T2 T3 VDD 0 tripler",
-             f".save {' '.join(saves)}",
+             *([f".save {' '.join(saves)}"] if saves else []),
              ".control"]
     if stop is not None:
         # the fourth field is the 2 ps maximum step; the third, tstart, stays 0

@@ -25,7 +25,7 @@ def phasors(t, v, freqs, start, duration):
         cycles = f * duration
         if f > 0 and abs(cycles - round(cycles)) > WHOLE_TOLERANCE * max(1.0, cycles):
             raise CaptureError(f"{f:.6g} Hz makes {cycles:.6f} cycles in the window, not a whole number")
-    points = int(math.ceil(POINTS_PER_CYCLE * max(freqs) * duration))
+    points = max(int(math.ceil(POINTS_PER_CYCLE * max(freqs) * duration)), 1024)
     grid = start + np.arange(points) * (duration / points)
     samples = np.interp(grid, t, v)
     return {f: complex(np.mean(samples) if f == 0 else

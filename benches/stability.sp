@@ -1,0 +1,62 @@
+* buffer loop gain, double injection at the gate side of Rfb
+
+* SUPPLY
+Vdd vsup 0 {vdd}
+Lsup vsup vddl 1n
+Rsup vddl VDD 0.5
+XDECAP1 VDD 0 tripler_decap
+XDECAP2 VDD 0 tripler_decap
+
+* BIAS
+XBIAS VBN VBP VBPB VDD 0 tripler_bias
+
+* IOUT FIXTURE
+Iout 0 IOUT dc 0 ac 0
+Cout IOUT 0 0.25p
+Rout IOUT 0 600
+
+* FILTER, BUFFER, LOAD
+XHPF IOUT BIN 0 tripler_hpf
+XBUF BIN RFOUT VBPB VDD 0 tripler_buffer
+Rload RFOUT 0 50
+
+* CURRENT INJECTION
+* The voltage injection is the buffer's own zero-volt probe, between Rfb (y) and the gates (x)
+Iinject 0 BIN dc 0 ac 0
+
+.control
+op
+
+* VOLTAGE INJECTION
+alter v.xbuf.vprobe acmag = 1
+ac dec 40 1e6 1e11
+let tv = -v(xbuf.feedback)/v(bin)
+
+* CURRENT INJECTION
+alter v.xbuf.vprobe acmag = 0
+alter iinject acmag = 1
+ac dec 40 1e6 1e11
+let iy = -i(v.xbuf.vprobe)
+let ix = 1 - iy
+let ti = iy/ix
+
+* MIDDLEBROOK COMBINATION
+let t = ({ac1.tv}*ti - 1)/({ac1.tv} + ti + 2)
+let tdb = db(t)
+let tphase = 180/pi*cph(t)
+let dcgain = tdb[0]
+echo "loop_gain_db = $&dcgain"
+let peak = vecmax(tdb)
+if peak > 0
+  meas ac unity when tdb=0 fall=1
+  meas ac phase find tphase at=unity
+  let pm = 180 + phase
+  let unity_ghz = unity/1e9
+  echo "unity_ghz = $&unity_ghz"
+  echo "pm_deg = $&pm"
+else
+* The loop never reaches 0 dB, so it cannot oscillate: the margin reads 180
+  echo "pm_deg = 180"
+end
+.endc
+.end
