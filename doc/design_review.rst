@@ -32,8 +32,8 @@ figure names its run; every figure here is from the schematic.
      - C1 is 21.6 pF drawn with its plate parasitic on the RFIN side, and the V1 load is
        kept near 0.3 pF.
      - Rows ``input_return_loss`` and ``input_return_loss_driven`` at every corner.
-       ``input_return_loss`` (block bench) gives 10.8 dB at sf_hot with a 0.30 pF stand-in
-       load, under the 12 dB budget; the core's measured V1 load is 0.36 pF at code 8.
+       The last whole run gives 10.6 dB at ff_cold and sf_hot and 12.1 dB at tt, under the
+       12 dB budget at three corners; the core's V1 load is 0.36 pF at code 8.
    * - R3
      - sg13_lv has 0.04 V (n) and 0.02 V (p) of overdrive at VDD/2 at ss_cold, so a gate
        biased at VDD/2 loses its current.
@@ -79,9 +79,8 @@ figure names its run; every figure here is from the schematic.
        margin did not follow.
      - serious
      - Budget of 45 mV at BIN and 9 dB of buffer gain, with a per-corner table.
-     - Row ``h3_out`` at every corner; the README's per-corner table. The chain gives
-       146 ohm from IOUT to RFOUT at tt against the 252 ohm budget (``hpf_ac``), so
-       ``h3_out`` misses at 1.9 GHz and stays listed.
+     - Row ``h3_out`` at every corner (-10.3 dBm at sf_hot, 1.9 GHz, the worst); the
+       README's per-corner table. The filter and buffer budgets are missed and listed.
    * - C1
      - With V2 near mid-rail and 0.45 V at the outer gates against 0.15 V of overdrive,
        each branch conducts for 19 degrees at ss_cold and the 3f current falls to 0.04 of
@@ -90,16 +89,20 @@ figure names its run; every figure here is from the schematic.
      - The inner fingers are driven rail to rail, so they are fully on across each
        crossing, and the outer gates see V1 through 300 fF against about 0.3 pF of gate,
        so their swing (0.25 to 0.3 V at tt) sits near their overdrive.
-     - Rows ``function`` and ``h3_out`` at ss_cold. The 3f current at ss_cold with 0 and
-       15 degrees of skew has not been run on its own.
+     - Rows ``function`` and ``h3_out`` at ss_cold. A core bench with the real bias and a
+       100 ohm stand-in load gave 0.35 mA of 3f current at ss_cold (0.47 mA at tt), code 8,
+       2.2 GHz. The 3f current at 0 and 15 degrees of added skew has not been run.
    * - C2
      - A passive delay path to the outer pair cannot follow a 45 ps spread of driver delay,
        and the locked corners pair slow transistors with slow passives, which can hide it.
      - serious
      - No passive delay path: the outer gates take V1 directly. A series rppd in that path
        lowered the suppression at every value tried (see the failure notes).
-     - ``skew_deg_2g4`` at every corner. The crossings (ss with bcs passives, ff with wcs)
-       have not been run; listed.
+     - ``skew_deg_2g4`` at every corner: 46 to 78 degrees. ``main`` run once outside CI at
+       two crossings: ss, 1.08 V, -20 C with bcs passives gave 87 degrees, H3 -11.0 dBm,
+       suppression 11.2 dB (worst of 10 samples), return loss 11.6 dB; ff, 1.08 V, 85 C with
+       wcs passives gave 46 degrees, H3 -7.9 dBm, suppression 14.9 dB, return loss 10.4 dB.
+       The skew moves by 41 degrees while every row holds; the budget stays listed.
    * - C3
      - Nothing sets IOUT's DC level: a 10% mismatch of the P and N currents leaves 0.1 mA
        that drives IOUT until a stack leaves saturation.

@@ -35,8 +35,8 @@ def phasors(t, v, freqs, start, duration):
 
 def return_loss_db(source, port):
     """Return loss of a port fed from a 50 ohm source, from the source's open voltage and the port's."""
-    gamma = (2 * port - source) / source
-    return -20 * math.log10(abs(gamma))
+    gamma = abs((2 * port - source) / source)
+    return -20 * math.log10(gamma) if gamma > 0 else math.inf
 
 
 def skew_deg(v2, gate):

@@ -1,0 +1,72 @@
+"""Draws the datasheet plots in doc/img from a whole run's folder (build/signoff/tripler)."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tripler.harmonics import extract, read_wrdata
+
+RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tripler") / "spec"
+OUT = Path(__file__).resolve().parent / "img"
+CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
+NOTE = "schematic, signoff run"
+
+
+def figures(log):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
+
+
+def spectrum():
+    t, v = read_wrdata(RUN / "function" / "tt" / "function.txt")
+    tones = extract(t, v, 2.2e9, 35e-9 - 16 / 2.2e9, 16)
+    levels = [tones.dbm(k) for k in range(1, 6)]
+    figure, axes = plt.subplots(figsize=(4.5, 3))
+    axes.bar([f"{2.2 * k:.1f}" for k in range(1, 6)], levels, bottom=-60, color="tab:blue")
+    axes.axhline(-12, color="tab:red", linewidth=1, label="-12 dBm")
+    axes.set(xlabel="GHz", ylabel="dBm into 50 ohm", ylim=(-60, 0),
+             title=f"RFOUT at 2.2 GHz in, code 8, tt ({NOTE})")
+    axes.title.set_fontsize(8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "spectrum_tt.png", dpi=90)
+
+
+def third_harmonic():
+    figure, axes = plt.subplots(figsize=(4.5, 3))
+    for corner in CORNERS:
+        values = figures(RUN / "main" / corner / "command.log")
+        axes.plot([5.7, 6.6, 7.2], [values[f"h3_dbm_{tag}"] for tag in ("1g9", "2g2", "2g4")],
+                  marker="o", label=corner)
+    axes.axhline(-12, color="tab:red", linewidth=1)
+    axes.set(xlabel="output GHz", ylabel="H3 at RFOUT, dBm", title=f"Third harmonic after trim ({NOTE})")
+    axes.title.set_fontsize(8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "h3_corners.png", dpi=90)
+
+
+def trim():
+    figure, axes = plt.subplots(figsize=(4.5, 3))
+    for corner in CORNERS:
+        values = figures(RUN / "trim" / corner / "command.log")
+        axes.plot(range(16), [values[f"fund_sup_c{code}_db"] for code in range(16)], marker=".", label=corner)
+    axes.axhline(10, color="tab:red", linewidth=1)
+    axes.set(xlabel="trim code", ylabel="H3 - H1 at RFOUT, dB", title=f"Fundamental suppression, 2.2 GHz ({NOTE})")
+    axes.title.set_fontsize(8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim_codes.png", dpi=90)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(exist_ok=True)
+    spectrum()
+    third_harmonic()
+    trim()

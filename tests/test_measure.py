@@ -1,0 +1,87 @@
+import math
+
+import numpy as np
+import pytest
+
+from tripler.harmonics import CaptureError
+from tripler.measure import phasors, return_loss_db, sideband_dbc, skew_deg
+
+F0 = 2.2e9
+DURATION = 16 / F0
+
+
+def uneven_times(stop, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5e-12, 2e-12, int(stop / 0.5e-12) + 10)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= stop + 5e-12]
+
+
+# PHASORS
+def test_phasors_known_amplitudes_and_phases():
+    t = uneven_times(DURATION)
+    v = 0.2 + 0.5 * np.cos(2 * np.pi * F0 * t + 0.3) + 0.05 * np.cos(2 * np.pi * 2 * F0 * t - 1.0)
+    tones = phasors(t, v, [0, F0, 2 * F0], 0.0, DURATION)
+    assert tones[0].real == pytest.approx(0.2, abs=1e-4)
+    assert abs(tones[F0]) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(tones[F0]) == pytest.approx(0.3, abs=1e-3)
+    assert abs(tones[2 * F0]) == pytest.approx(0.05, rel=1e-2)
+    assert np.angle(tones[2 * F0]) == pytest.approx(-1.0, abs=1e-2)
+
+
+def test_phasors_refuse_non_whole_cycles():
+    t = uneven_times(DURATION)
+    with pytest.raises(CaptureError, match="whole number"):
+        phasors(t, np.sin(2 * np.pi * F0 * t), [F0 * 1.01], 0.0, DURATION)
+
+
+def test_phasors_refuse_truncated_capture():
+    t = uneven_times(DURATION / 2)
+    with pytest.raises(CaptureError, match="truncated"):
+        phasors(t, np.sin(2 * np.pi * F0 * t), [F0], 0.0, DURATION)
+
+
+def test_phasors_refuse_nan():
+    t = uneven_times(DURATION)
+    v = np.sin(2 * np.pi * F0 * t)
+    v[100] = np.nan
+    with pytest.raises(CaptureError, match="NaN"):
+        phasors(t, v, [F0], 0.0, DURATION)
+
+
+# RETURN LOSS
+@pytest.mark.parametrize("load, expected", [(50.0, math.inf), (100.0, 20 * math.log10(3)),
+                                            (25.0, 20 * math.log10(3))])
+def test_return_loss_of_resistive_loads(load, expected):
+    source = 1.0 + 0j
+    port = source * load / (load + 50.0)
+    assert return_loss_db(source, port) == pytest.approx(expected, abs=1e-9)
+
+
+def test_return_loss_orders_two_mismatches():
+    # 60 ohm is the better match of 60 and 90 ohm, in both orders of the call
+    near, far = (return_loss_db(1.0, load / (load + 50.0)) for load in (60.0, 90.0))
+    assert near > far
+    assert near == pytest.approx(-20 * math.log10(10 / 110), abs=1e-9)
+
+
+# SKEW
+def test_skew_sign_and_size():
+    v2 = -np.exp(1j * math.radians(-20))      # inverse of V2 lags by 20 degrees
+    gate = np.exp(1j * 0.0)
+    assert skew_deg(v2, gate) == pytest.approx(20.0)
+    assert skew_deg(gate * -1, v2 * -1) == pytest.approx(-20.0)
+
+
+# SIDEBANDS
+def test_sidebands_of_a_phase_modulated_tone():
+    index, fm = 0.03, 20e6
+    duration = 1 / fm
+    t = uneven_times(duration)
+    v = np.sin(2 * np.pi * F0 * t + index * np.sin(2 * np.pi * fm * t))
+    tones = phasors(t, v, [F0 - fm, F0, F0 + fm], 0.0, duration)
+    expected = 20 * math.log10(index / 2)
+    assert sideband_dbc(tones[F0], tones[F0 - fm], tones[F0 + fm]) == pytest.approx(expected, abs=0.02)
+    tripled = np.sin(3 * (2 * np.pi * F0 * t + index * np.sin(2 * np.pi * fm * t)))
+    third = phasors(t, tripled, [3 * F0 - fm, 3 * F0, 3 * F0 + fm], 0.0, duration)
+    growth = sideband_dbc(third[3 * F0], third[3 * F0 - fm], third[3 * F0 + fm]) - expected
+    assert growth == pytest.approx(20 * math.log10(3), abs=0.02)
