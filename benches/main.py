@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from tripler.capture import CAPTURE, ngspice_capture, run_ngspice, write_deck
+from tripler.capture import CAPTURE, bench_main, ngspice_capture, run_ngspice, write_deck
 from tripler.harmonics import extract, read_wrdata
 from tripler.measure import phasors, return_loss_db, skew_deg
 from tripler.trim import run_procedure
@@ -18,7 +18,7 @@ SETTLE = 25e-9
 PERIODS = 16
 TAIL = 20e-12
 SAVES = ("v(RFOUT)", "v(RFIN)", "v(src)", "v(VDD)", "i(Vdd)", "v(xdut.iout)",
-         "v(xdut.xcore.v2b)", "v(xdut.xcore.gn)")
+         "v(xdut.xcore.v2b)", "v(xdut.xcore.gn)", "v(xdut.v1)", "v(xdut.bin)")
 
 
 def nominal_header(folder):
@@ -83,6 +83,9 @@ def main():
         ripple_f.append(abs(supply[f0]) * 1e3)
         ripple_2f.append(abs(supply[2 * f0]) * 1e3)
         iout.append(tones("v(xdut.iout)", [0])[0].real / vdd)
+        print(f"v1_mv_{tag} = {abs(tones('v(xdut.v1)', [f0])[f0]) * 1e3:.2f}")
+        print(f"bin_h3_mv_{tag} = {abs(tones('v(xdut.bin)', [3 * f0])[3 * f0]) * 1e3:.2f}")
+        print(f"rfout_h3_mv_{tag} = {abs(spectrum.H[3]) * 1e3:.2f}")
         if f0 == max(FREQUENCIES):
             drive = tones("v(xdut.xcore.v2b)", [f0])[f0]
             gate = tones("v(xdut.xcore.gn)", [f0])[f0]
@@ -101,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main)

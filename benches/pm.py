@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, ngspice_capture, run_ngspice, source_amplitude, write_deck
+from tripler.capture import CAPTURE, bench_main, ngspice_capture, run_ngspice, source_amplitude, write_deck
 from tripler.harmonics import read_wrdata
 from tripler.measure import phasors, sideband_dbc
 from tripler.trim import run_procedure
@@ -56,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main)

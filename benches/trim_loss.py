@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import ngspice_capture
+from tripler.capture import bench_main, ngspice_capture
 from tripler.harmonics import extract
 from tripler.trim import CODES, run_procedure, schedule
 
@@ -32,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main)

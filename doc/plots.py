@@ -38,35 +38,23 @@ def spectrum():
     figure.savefig(OUT / "spectrum_tt.png", dpi=90)
 
 
-def third_harmonic():
+def per_corner(bench, xs, keys, limit, xlabel, ylabel, title, name):
     figure, axes = plt.subplots(figsize=(4.5, 3))
     for corner in CORNERS:
-        values = figures(RUN / "main" / corner / "command.log")
-        axes.plot([5.7, 6.6, 7.2], [values[f"h3_dbm_{tag}"] for tag in ("1g9", "2g2", "2g4")],
-                  marker="o", label=corner)
-    axes.axhline(-12, color="tab:red", linewidth=1)
-    axes.set(xlabel="output GHz", ylabel="H3 at RFOUT, dBm", title=f"Third harmonic after trim ({NOTE})")
+        values = figures(RUN / bench / corner / "command.log")
+        axes.plot(xs, [values[key] for key in keys], marker=".", label=corner)
+    axes.axhline(limit, color="tab:red", linewidth=1)
+    axes.set(xlabel=xlabel, ylabel=ylabel, title=f"{title} ({NOTE})")
     axes.title.set_fontsize(8)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(OUT / "h3_corners.png", dpi=90)
-
-
-def trim():
-    figure, axes = plt.subplots(figsize=(4.5, 3))
-    for corner in CORNERS:
-        values = figures(RUN / "trim" / corner / "command.log")
-        axes.plot(range(16), [values[f"fund_sup_c{code}_db"] for code in range(16)], marker=".", label=corner)
-    axes.axhline(10, color="tab:red", linewidth=1)
-    axes.set(xlabel="trim code", ylabel="H3 - H1 at RFOUT, dB", title=f"Fundamental suppression, 2.2 GHz ({NOTE})")
-    axes.title.set_fontsize(8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "trim_codes.png", dpi=90)
+    figure.savefig(OUT / name, dpi=90)
 
 
 if __name__ == "__main__":
     OUT.mkdir(exist_ok=True)
     spectrum()
-    third_harmonic()
-    trim()
+    per_corner("main", [5.7, 6.6, 7.2], [f"h3_dbm_{tag}" for tag in ("1g9", "2g2", "2g4")], -12,
+               "output GHz", "H3 at RFOUT, dBm", "Third harmonic after trim", "h3_corners.png")
+    per_corner("trim", range(16), [f"fund_sup_c{code}_db" for code in range(16)], 10,
+               "trim code", "H3 - H1 at RFOUT, dB", "Fundamental suppression, 2.2 GHz", "trim_codes.png")

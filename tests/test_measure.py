@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tripler.harmonics import CaptureError
-from tripler.measure import phasors, return_loss_db, sideband_dbc, skew_deg
+from tripler.measure import phasors, return_loss_db, settle_time, sideband_dbc, skew_deg
 
 F0 = 2.2e9
 DURATION = 16 / F0
@@ -85,3 +85,31 @@ def test_sidebands_of_a_phase_modulated_tone():
     third = phasors(t, tripled, [3 * F0 - fm, 3 * F0, 3 * F0 + fm], 0.0, duration)
     growth = sideband_dbc(third[3 * F0], third[3 * F0 - fm], third[3 * F0 + fm]) - expected
     assert growth == pytest.approx(20 * math.log10(3), abs=0.02)
+
+
+# SETTLING
+def rising_tone(stop, rise, tau):
+    t = uneven_times(stop)
+    envelope = np.where(t < rise, 0.0, 1 - np.exp(-(t - rise) / tau))
+    return t, 0.2 * envelope * np.sin(2 * np.pi * 3 * F0 * t)
+
+
+def test_settle_time_of_a_known_envelope():
+    # 1 dB below the final level is an envelope of 0.891, reached 2.22 tau after the rise
+    t, v = rising_tone(60e-9, 5e-9, 4e-9)
+    window = 4 / F0
+    settled = settle_time(t, v, 3 * F0, window)
+    assert 5e-9 + 2.22 * 4e-9 < settled <= 5e-9 + 2.22 * 4e-9 + 2 * window
+
+
+def test_settle_time_orders_two_envelopes():
+    window = 4 / F0
+    fast = settle_time(*rising_tone(60e-9, 5e-9, 2e-9), 3 * F0, window)
+    slow = settle_time(*rising_tone(60e-9, 5e-9, 5e-9), 3 * F0, window)
+    assert fast < slow
+
+
+def test_settle_time_refuses_an_unsettled_capture():
+    t, v = rising_tone(30e-9, 5e-9, 20e-9)
+    with pytest.raises(CaptureError, match="settled"):
+        settle_time(t, v, 3 * F0, 4 / F0)

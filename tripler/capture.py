@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -133,3 +134,12 @@ def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, 
         last = int(np.searchsorted(t, end, "left"))
         captures[code] = (t[first:last + 1], v[first:last + 1])
     return captures
+
+
+def bench_main(main):
+    """Run a bench script's main; any failure prints its reason and exits 1, as the sign-off requires."""
+    try:
+        main()
+    except Exception as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

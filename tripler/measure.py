@@ -47,3 +47,25 @@ def skew_deg(v2, gate):
 def sideband_dbc(carrier, lower, upper):
     """Mean of the two sidebands' powers against the carrier, dB."""
     return 10 * math.log10((abs(lower) ** 2 + abs(upper) ** 2) / 2 / abs(carrier) ** 2)
+
+
+def settle_time(t, v, f, window, band_db=1.0, final_windows=4):
+    """End of the last window whose tone at f lies outside band_db of its final level.
+
+    The final level is the mean of the last final_windows windows, which must agree within
+    a quarter of the band, and the tone must settle before them; otherwise the run was
+    too short to tell.
+    """
+    t = np.asarray(t, float)
+    starts = np.arange(t[0], t[-1] - window, window)
+    if len(starts) < 2 * final_windows:
+        raise CaptureError("capture too short for a settling time")
+    level = np.array([20 * math.log10(abs(phasors(t, v, [f], start, window)[f]) + 1e-30) for start in starts])
+    final = level[-final_windows:]
+    if np.ptp(final) > band_db / 4:
+        raise CaptureError("the tone has not settled by the end of the capture")
+    outside = np.flatnonzero(np.abs(level - np.mean(final)) > band_db)
+    settled = starts[outside[-1] + 1] + window if len(outside) else starts[0]
+    if settled > starts[-final_windows]:
+        raise CaptureError("the tone settles only in the final windows; the capture is too short to tell")
+    return float(settled)
