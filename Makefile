@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/tripler.toml
 RUN := build/signoff/tripler
 
-.PHONY: tripler test pytest signoff tables readme plots sweeps clean
+.PHONY: tripler test pytest signoff tables blocks readme plots clean
 
 # the tripler at the typical corner, code 8, 2.2 GHz: its output spectrum
 tripler:
@@ -21,12 +21,17 @@ signoff:
 tables:
 	signoff sim $(CONFIG) device_tables
 
+# block benches at every corner, budgets of the architecture
+BLOCKS := input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle
+blocks:
+	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench || exit 1; done
+
 # README results table, from the last whole run
 readme:
-	$(PYTHON) doc/results_table.py $(RUN)/spec/table.md README.md
+	$(PYTHON) doc/results_table.py $(RUN) README.md
 
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build spec

@@ -57,7 +57,7 @@ figure names its run; every figure here is from the schematic.
      - One continuous run, 25 ns at code 8, then 5 ns per code before its capture; the
        extractor refuses a capture whose halves differ by more than 0.2 dB.
      - ``tests/test_harmonics.py`` (drifting capture refused). Row ``trim_loss`` at every
-       corner. ``buffer_settle`` gives BIN's time constant, 0.63 to 0.89 ns.
+       corner. ``buffer_settle`` gives BIN's time constant, 0.62 to 0.87 ns over the corners.
    * - R6
      - The driver delay (35 to 80 ps with a sine input) moves by tens of ps across
        corners, while the trim moves only the cut depth.

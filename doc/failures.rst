@@ -46,9 +46,9 @@ gave -10.3 dBm at sf_hot, 1.9 GHz, with the fundamental 11.4 dB down at ff_cold,
 (function deck at the three frequencies, code 8, every corner). 1.5 nH gave more at 1.9 GHz
 but only 9.4 dB of suppression at ss_cold, 2.4 GHz.
 
-**Chain transimpedance under budget.** The filter's transimpedance (50 to 57 ohm at the
-worst 3f) and the buffer's gain (6.2 to 10.2 dB) both miss their budgets, 90 ohm and 9 dB,
-over the corners (``hpf_ac`` and ``buffer_ac``). Cause: about 0.4 fF/um of Cgd acting through
+**Chain transimpedance under budget.** The filter's transimpedance (41 to 55 ohm at the
+worst 3f with 1.2 nH) and the buffer's gain (6.2 to 10.2 dB) both miss their budgets, 90 ohm
+and 9 dB, over the corners (``hpf_ac`` and ``buffer_ac``, every corner). Cause: about 0.4 fF/um of Cgd acting through
 the lag at the buffer's drain loads BIN with about 5 mS at 6.6 GHz; wider devices raise the
 gain and lower the transimpedance faster. Widths from 60 to 260 um and currents from 4.5 to
 8.5 mA were tried. The fix so far is the filter retune and the core's larger current; the

@@ -28,7 +28,7 @@ def spectrum():
     tones = extract(t, v, 2.2e9, 35e-9 - 16 / 2.2e9, 16)
     levels = [tones.dbm(k) for k in range(1, 6)]
     figure, axes = plt.subplots(figsize=(4.5, 3))
-    axes.bar([f"{2.2 * k:.1f}" for k in range(1, 6)], levels, bottom=-60, color="tab:blue")
+    axes.bar([f"{2.2 * k:.1f}" for k in range(1, 6)], [level + 60 for level in levels], bottom=-60, color="tab:blue")
     axes.axhline(-12, color="tab:red", linewidth=1, label="-12 dBm")
     axes.set(xlabel="GHz", ylabel="dBm into 50 ohm", ylim=(-60, 0),
              title=f"RFOUT at 2.2 GHz in, code 8, tt ({NOTE})")

@@ -21,7 +21,7 @@ XCcouple_vbp gate_vbp 0 cap_cmim w=18.3u l=18.3u
 XMP3 VDD gate_vbp VDD VDD sg13_lv_pmos w=10u l=0.13u ng=10 as=0 ad=0
 XRload_vbpb VBPB gate_vbpb 0 rppd w=0.5u l=38u b=0
 XCcouple_vbpb gate_vbpb 0 cap_cmim w=25.8u l=25.8u
-XMP8 VDD gate_vbpb VDD VDD sg13_lv_pmos w=250u l=0.13u ng=250 as=0 ad=0
+XMP8 VDD gate_vbpb VDD VDD sg13_lv_pmos w=120u l=0.13u ng=120 as=0 ad=0
 
 .control
 save v(vdd) v(vbn) v(vbp) v(vbpb) v(gate_vbn) v(gate_vbp) v(gate_vbpb)
