@@ -3,16 +3,17 @@
 * OUTER PAIR
 * 300 fF couples V1 onto the outer gates so that their swing (0.25 V peak at tt)
 * is near their overdrive, which makes the cut at each peak. The gates get their
-* DC from the replica bias through 20 kohm (tau 8 ns, far below 1.9 GHz).
+* DC from the replica bias through 20 kohm (tau near 11 ns, far below 1.9 GHz).
 XCCN V1 gn cap_cmim w=14.2u l=14.2u            ; 300 fF, swing at gn near its overdrive
 XCCP V1 gp cap_cmim w=14.2u l=14.2u            ; 300 fF, same for gp
 XRBN VBN gn VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
 XRBP VBP gp VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
-XMP3 pd gp VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30   ; 15 uA/um at VBP, 2.2 mA peak
-XMN6 nd gn VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18    ; 25 uA/um at VBN, 2.2 mA peak
+XMP3 pd gp VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30   ; 16 uA/um from VBP, 2.4 mA at the crossing
+XMN6 nd gn VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18    ; 20 uA/um from VBN, 1.8 mA at the crossing
 
 * BASE INNER PAIR AND ITS DRIVER
-* The drivers see V1 directly, so V2 lags V1 by one gate delay only.
+* The drivers see V1 directly, so V2 lags V1 by one gate delay only. A chain of
+* pre-drivers put V2 half a period late at 2.2 GHz.
 XDPB v2b V1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     ; fanout 2 into the base fingers
 XDNB v2b V1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMP4B IOUT v2b pd VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; base, 4 units of 2 um
