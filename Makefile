@@ -22,7 +22,7 @@ tables:
 	signoff sim $(CONFIG) device_tables
 
 # block benches at every corner, budgets of the architecture
-BLOCKS := input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle
+BLOCKS := core_current input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle
 blocks:
 	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench || exit 1; done
 

@@ -89,9 +89,9 @@ figure names its run; every figure here is from the schematic.
      - The inner fingers are driven rail to rail, so they are fully on across each
        crossing, and the outer gates see V1 through 300 fF against about 0.3 pF of gate,
        so their swing (0.25 to 0.3 V at tt) sits near their overdrive.
-     - Rows ``function`` and ``h3_out`` at ss_cold. A core bench with the real bias and a
-       100 ohm stand-in load gave 0.35 mA of 3f current at ss_cold (0.47 mA at tt), code 8,
-       2.2 GHz. The 3f current at 0 and 15 degrees of added skew has not been run.
+     - Rows ``function`` and ``h3_out`` at ss_cold. ``core_current`` (the core between its real
+       neighbours, current into the real filter, code 8, 2.2 GHz) gives 0.54 mA of 3f
+       current at ss_cold and 0.65 mA at tt. The 3f current at 0 and 15 degrees of added skew has not been run.
    * - C2
      - A passive delay path to the outer pair cannot follow a 45 ps spread of driver delay,
        and the locked corners pair slow transistors with slow passives, which can hide it.

@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-the schematic; the combiner figures come from a core bench that loads IOUT with 0.25 pF and
-a 2 pF, 100 ohm stand-in for the filter, at tt, 2.2 GHz, +3 dBm, code 8 unless stated.
+the schematic. The combiner figures come from exploration runs of earlier core sizes, with
+IOUT loaded by 0.25 pF and a 2 pF, 100 ohm stand-in for the filter, at tt, 2.2 GHz, +3 dBm,
+code 8 unless stated; those runs are not kept. The core as it stands is measured between its
+real neighbours by ``core_current`` (0.65 mA of 3f current into the filter at tt).
 
 Combiner
 --------
@@ -53,6 +55,10 @@ the lag at the buffer's drain loads BIN with about 5 mS at 6.6 GHz; wider device
 gain and lower the transimpedance faster. Widths from 60 to 260 um and currents from 4.5 to
 8.5 mA were tried. The fix so far is the filter retune and the core's larger current; the
 budgets stay open and the whole chain is judged by ``h3_out``.
+
+**Trimmed suppression under the stretch row.** The stretch row asks 14 dB after trim at tt;
+the last whole run gives 13.8 dB, at code 8, the best of the 16 codes. No design attempt has
+been aimed at it yet; it gates nothing.
 
 Benches
 -------
