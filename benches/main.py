@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from tripler.capture import CAPTURE, bench_main, ngspice_capture, run_ngspice, write_deck
+from tripler.capture import CAPTURE, bench_main, run_ngspice, write_deck
 from tripler.harmonics import extract, read_wrdata
 from tripler.measure import phasors, return_loss_db, skew_deg
-from tripler.trim import run_procedure
+from tripler.trim import trim_on_ngspice
 
 FREQUENCIES = (1.9e9, 2.2e9, 2.4e9)
 SETTLE = 25e-9
@@ -59,8 +59,7 @@ def small_signal_return_loss(folder, code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    code = run_procedure(lambda windows, stop, f0: ngspice_capture(
-        windows, stop, f0, workdir=folder, header=nominal_header(folder))).code
+    code = trim_on_ngspice(workdir=folder, header=nominal_header(folder)).code
     print(f"code = {code}")
 
     h3, fund, second, driven, power, ripple_f, ripple_2f, iout = [], [], [], [], [], [], [], []

@@ -7,10 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, bench_main, ngspice_capture, run_ngspice, source_amplitude, write_deck
+from tripler.capture import CAPTURE, bench_main, run_ngspice, source_amplitude, write_deck
 from tripler.harmonics import read_wrdata
 from tripler.measure import phasors, sideband_dbc
-from tripler.trim import run_procedure
+from tripler.trim import trim_on_ngspice
 
 CARRIER = 2.2e9
 MODULATION = 20e6
@@ -21,7 +21,7 @@ WINDOW = 1 / MODULATION     # 50 ns: whole periods of the carrier, its third har
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    code = run_procedure(lambda windows, stop, f0: ngspice_capture(windows, stop, f0, workdir=folder)).code
+    code = trim_on_ngspice(workdir=folder).code
     print(f"code = {code}")
 
     # ngspice orders SFFM as (offset, amplitude, modulating tone, index, carrier); its phase

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tripler.capture import bench_main, ngspice_capture
 from tripler.harmonics import extract
-from tripler.trim import CODES, run_procedure, schedule
+from tripler.trim import CODES, schedule, trim_on_ngspice
 
 F0 = 2.2e9
 DWELL = 25e-9
@@ -17,7 +17,7 @@ PERIODS = 16
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    picked = run_procedure(lambda windows, stop, f0: ngspice_capture(windows, stop, f0, workdir=folder)).code
+    picked = trim_on_ngspice(F0, workdir=folder).code
 
     windows, stop = schedule(F0, settle_first=DWELL, hold=DWELL, periods=PERIODS)
     captures = ngspice_capture(windows, stop, F0, workdir=folder)

@@ -81,8 +81,13 @@ def run_procedure(capture, f0=2.2e9):
     return TrimResult(pick_code(scores), h1, h3, scores)
 
 
-def main(argv=None):
+def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None):
+    """The procedure with the ngspice back end as its capture."""
     from .capture import ngspice_capture
+    return run_procedure(lambda windows, stop, f: ngspice_capture(windows, stop, f, pin_dbm, workdir, header=header), f0)
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tripler.trim",
                                      description="Trim procedure on the ngspice back end.")
     parser.add_argument("--f0", type=float, default=2.2e9, help="input frequency, Hz")
@@ -90,9 +95,7 @@ def main(argv=None):
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
-        result = run_procedure(
-            lambda windows, stop, f0: ngspice_capture(windows, stop, f0, args.pin_dbm, args.workdir),
-            args.f0)
+        result = trim_on_ngspice(args.f0, args.pin_dbm, args.workdir)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
