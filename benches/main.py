@@ -18,7 +18,7 @@ SETTLE = 25e-9
 PERIODS = 16
 TAIL = 20e-12
 SAVES = ("v(RFOUT)", "v(RFIN)", "v(src)", "v(VDD)", "i(Vdd)", "v(xdut.iout)",
-         "v(xdut.xcore.v2b)", "v(xdut.xcore.gn)", "v(xdut.v1)", "v(xdut.bin)")
+         "v(xdut.xcore.v2b)", "v(xdut.gn)", "v(xdut.v1)", "v(xdut.bin)")
 
 
 def nominal_header(folder):
@@ -87,7 +87,7 @@ def main():
         print(f"rfout_h3_mv_{tag} = {abs(spectrum.H[3]) * 1e3:.2f}")
         if f0 == max(FREQUENCIES):
             drive = tones("v(xdut.xcore.v2b)", [f0])[f0]
-            gate = tones("v(xdut.xcore.gn)", [f0])[f0]
+            gate = tones("v(xdut.gn)", [f0])[f0]
             print(f"skew_deg_2g4 = {skew_deg(drive, gate):.2f}")
 
     print(f"h3_min_dbm = {min(h3):.3f}")

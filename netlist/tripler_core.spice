@@ -1,72 +1,78 @@
-.subckt tripler_core V1 IOUT T0 T1 T2 T3 VBN VBP VDD VSS
+.subckt tripler_core V1 IOUT T0 T1 T2 T3 GN GP VDD VSS
+
+* Drawn in layout/tripler_core.py. Its couplings, DC feeds, IOUT divider and pin ties are
+* undrawn and stand in tripler_core_passives; extraction supplies the wiring.
 
 * OUTER PAIR
-* 300 fF couples V1 onto the outer gates so that their swing (0.25 V peak at tt)
-* is near their overdrive, which makes the cut at each peak. The gates get their
-* DC from the replica bias through 20 kohm (tau near 11 ns, far below 1.9 GHz).
-XCCN V1 gn cap_cmim w=14.2u l=14.2u            ; 300 fF, swing at gn near its overdrive
-XCCP V1 gp cap_cmim w=14.2u l=14.2u            ; 300 fF, same for gp
-XRBN VBN gn VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
-XRBP VBP gp VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
-XMP3 pd gp VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30   ; 16 uA/um from VBP, 2.4 mA at the crossing
-XMN6 nd gn VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18    ; 20 uA/um from VBN, 1.8 mA at the crossing
+XMP3 pd GP VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30   ; 16 uA/um from VBP, 2.4 mA at the crossing
+XMN6 nd GN VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18    ; 20 uA/um from VBN, 1.8 mA at the crossing
 
 * BASE INNER PAIR AND ITS DRIVER
 * The drivers see V1 directly, so V2 lags V1 by one gate delay only. A chain of
 * pre-drivers put V2 half a period late at 2.2 GHz.
-XDPB v2b V1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     ; fanout 2 into the base fingers
-XDNB v2b V1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMP4B IOUT v2b pd VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; base, 4 units of 2 um
-XMN5B IOUT v2b nd VSS sg13_lv_nmos w=4u l=0.13u ng=4   ; base, 4 units of 1 um
+XDPB v2b V1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4     ; fanout 2 into the base fingers
+XDNB v2b V1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XMP4B IOUT v2b pd VDD sg13_lv_pmos w=8u l=0.13u ng=8   ; base, 4 units; inner P fingers are 1 um
+XMN5B IOUT v2b nd VSS sg13_lv_nmos w=4u l=0.13u ng=8   ; base, 4 units; inner N fingers are 0.5 um
 
-* TRIM FINGERS, BINARY WEIGHTED
-XBIT0 V1 IOUT T0 pd nd VDD VSS tripler_core_bit k=1
-XBIT1 V1 IOUT T1 pd nd VDD VSS tripler_core_bit k=2
-XBIT2 V1 IOUT T2 pd nd VDD VSS tripler_core_bit k=4
-XBIT3 V1 IOUT T3 pd nd VDD VSS tripler_core_bit k=8
+* TRIM BITS
+* Bit k is k units of two fingers each, so bit 0 splits about the centre line like the
+* others. A NAND drives the P fingers and a NOR the N fingers, so a cleared bit holds both
+* off with no switch in V2's path. Drivers scale with the bit, fanout 2 at every weight.
 
-* WEAK TIES, OPEN PINS READ CODE 8
-XTIE0 T0 VSS VSS rhigh w=0.5u l=18.4u          ; 50 kohm
-XTIE1 T1 VSS VSS rhigh w=0.5u l=18.4u
-XTIE2 T2 VSS VSS rhigh w=0.5u l=18.4u
-XTIE3 VDD T3 VSS rhigh w=0.5u l=18.4u
+* BIT 0, 1 unit
+XTP0 tb0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; static enable inverter
+XTN0 tb0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XNP0A v2p0 V1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2    ; NAND, fanout 2
+XNP0B v2p0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2
+XNN0A v2p0 V1 sn0 VSS sg13_lv_nmos w=1u l=0.13u ng=2   ; doubled for the stack
+XNN0B sn0 T0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XRP0A sp0 tb0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; NOR, doubled for the stack
+XRP0B v2n0 V1 sp0 VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XRN0A v2n0 V1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
+XRN0B v2n0 tb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
+XMP40 IOUT v2p0 pd VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; inner P fingers
+XMN50 IOUT v2n0 nd VSS sg13_lv_nmos w=1u l=0.13u ng=2   ; inner N fingers
 
-* IOUT DC LEVEL
-* C2 blocks DC at IOUT, so this divider holds it at VDD/2 (1 kohm, 0.3 mA).
-XRU VDD IOUT VSS rppd w=1u l=7.7u              ; 2 kohm
-XRL IOUT VSS VSS rppd w=1u l=7.7u              ; 2 kohm
+* BIT 1, 2 units
+XTP1 tb1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XTN1 tb1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XNP1A v2p1 V1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4
+XNP1B v2p1 T1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4
+XNN1A v2p1 V1 sn1 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XNN1B sn1 T1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XRP1A sp1 tb1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4
+XRP1B v2n1 V1 sp1 VDD sg13_lv_pmos w=4u l=0.13u ng=4
+XRN1A v2n1 V1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=4
+XRN1B v2n1 tb1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=4
+XMP41 IOUT v2p1 pd VDD sg13_lv_pmos w=4u l=0.13u ng=4
+XMN51 IOUT v2n1 nd VSS sg13_lv_nmos w=2u l=0.13u ng=4
 
-* WIRE ESTIMATES
-CW1 V1 VSS 10f
-CW2 gn VSS 5f
-CW3 gp VSS 5f
-CW4 pd VSS 15f
-CW5 nd VSS 15f
-CW6 IOUT VSS 25f
-CW7 v2b VSS 5f
+* BIT 2, 4 units
+XTP2 tb2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XTN2 tb2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XNP2A v2p2 V1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8
+XNP2B v2p2 T2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8
+XNN2A v2p2 V1 sn2 VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XNN2B sn2 T2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XRP2A sp2 tb2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=8
+XRP2B v2n2 V1 sp2 VDD sg13_lv_pmos w=8u l=0.13u ng=8
+XRN2A v2n2 V1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=8
+XRN2B v2n2 tb2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=8
+XMP42 IOUT v2p2 pd VDD sg13_lv_pmos w=8u l=0.13u ng=8
+XMN52 IOUT v2n2 nd VSS sg13_lv_nmos w=4u l=0.13u ng=8
+
+* BIT 3, 8 units
+XTP3 tb3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XTN3 tb3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XNP3A v2p3 V1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=16
+XNP3B v2p3 T3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=16
+XNN3A v2p3 V1 sn3 VSS sg13_lv_nmos w=8u l=0.13u ng=16
+XNN3B sn3 T3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16
+XRP3A sp3 tb3 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16
+XRP3B v2n3 V1 sp3 VDD sg13_lv_pmos w=16u l=0.13u ng=16
+XRN3A v2n3 V1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=16
+XRN3B v2n3 tb3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=16
+XMP43 IOUT v2p3 pd VDD sg13_lv_pmos w=16u l=0.13u ng=16
+XMN53 IOUT v2n3 nd VSS sg13_lv_nmos w=8u l=0.13u ng=16
 .ends tripler_core
-
-* One trim bit: a NAND drives the P fingers and a NOR the N fingers, so that a
-* cleared bit holds both off with no switch in the V2 path.
-.subckt tripler_core_bit V1 IOUT T pd nd VDD VSS k=1
-XTP tb T VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XTN tb T VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* NAND TO THE P FINGERS
-XNP1 gpk V1 VDD VDD sg13_lv_pmos w={k*1u} l=0.13u ng={k}       ; fanout 2
-XNP2 gpk T VDD VDD sg13_lv_pmos w={k*1u} l=0.13u ng={k}
-XNN1 gpk V1 x1 VSS sg13_lv_nmos w={k*1u} l=0.13u ng={k}        ; doubled for the stack
-XNN2 x1 T VSS VSS sg13_lv_nmos w={k*1u} l=0.13u ng={k}
-
-* NOR TO THE N FINGERS
-XRP1 y1 tb VDD VDD sg13_lv_pmos w={k*2u} l=0.13u ng={k}        ; doubled for the stack
-XRP2 gnk V1 y1 VDD sg13_lv_pmos w={k*2u} l=0.13u ng={k}
-XRN1 gnk V1 VSS VSS sg13_lv_nmos w={k*0.5u} l=0.13u ng={k}
-XRN2 gnk tb VSS VSS sg13_lv_nmos w={k*0.5u} l=0.13u ng={k}
-
-* FINGERS
-XMP4 IOUT gpk pd VDD sg13_lv_pmos w={k*2u} l=0.13u ng={k}
-XMN5 IOUT gnk nd VSS sg13_lv_nmos w={k*1u} l=0.13u ng={k}
-CWP gpk VSS 3f
-CWN gnk VSS 3f
-.ends tripler_core_bit

@@ -1,0 +1,30 @@
+.subckt tripler_core_passives V1 IOUT T0 T1 T2 T3 GN GP VBN VBP VDD VSS
+
+* The core's own passives, left undrawn beside the drawn core.
+
+* OUTER GATE COUPLING
+* 300 fF couples V1 onto the outer gates so that their swing (0.25 V peak at tt)
+* is near their overdrive, which makes the cut at each peak. The gates get their
+* DC from the replica bias through 20 kohm (tau near 11 ns, far below 1.9 GHz).
+XCCN V1 GN cap_cmim w=14.2u l=14.2u            ; 300 fF, swing at GN near its overdrive
+XCCP V1 GP cap_cmim w=14.2u l=14.2u            ; 300 fF, same for GP
+XRBN VBN GN VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
+XRBP VBP GP VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
+
+* IOUT DC LEVEL
+* C2 blocks DC at IOUT, so this divider holds it at VDD/2 (1 kohm, 0.3 mA).
+XRU VDD IOUT VSS rppd w=1u l=7.7u              ; 2 kohm
+XRL IOUT VSS VSS rppd w=1u l=7.7u              ; 2 kohm
+
+* WEAK TIES, OPEN PINS READ CODE 8
+XTIE0 T0 VSS VSS rhigh w=0.5u l=18.4u          ; 50 kohm
+XTIE1 T1 VSS VSS rhigh w=0.5u l=18.4u
+XTIE2 T2 VSS VSS rhigh w=0.5u l=18.4u
+XTIE3 VDD T3 VSS rhigh w=0.5u l=18.4u
+
+* WIRE ESTIMATES
+* From the plates and resistor heads to the drawn core's pins
+CW1 GN VSS 5f
+CW2 GP VSS 5f
+CW3 IOUT VSS 10f
+.ends tripler_core_passives
