@@ -1,11 +1,14 @@
 PYTHON ?= python3
 CONFIG := signoff/tripler.toml
+CORE := signoff/tripler_core.toml
 RUN := build/signoff/tripler
+GDS := build/gds/tripler_core.gds
+MERGED := build/extracted/tripler_core_merged.spice
 
-.PHONY: tripler test pytest signoff tables blocks readme plots clean
+.PHONY: tripler test pytest layout extract signoff tables blocks readme plots layout-png crossings trim-record bit-delay clean
 
-# the tripler at the typical corner, code 8, 2.2 GHz: its output spectrum
-tripler:
+# the tripler at the typical corner, code 8, 2.2 GHz, core extracted: its output spectrum
+tripler: extract
 	signoff sim $(CONFIG) function --corner tt
 
 test: pytest signoff
@@ -13,8 +16,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# CORE LAYOUT AND ITS EXTRACTION
+layout: $(GDS)
+
+$(GDS): layout/tripler_core.py netlist/tripler_core.spice
+	$(PYTHON) layout/tripler_core.py
+
+extract: $(MERGED)
+
+# Magic's netlist has one device per finger; an empty core_netlist lets signoff extract it
+# before the merged netlist that the configurations name exists
+$(MERGED): $(GDS) layout/merge_fingers.py
+	signoff extract -D core_netlist= $(CORE) tripler_core
+	$(PYTHON) layout/merge_fingers.py
+
+signoff: extract
 	@echo "pending:"; sed 's/^/  /' signoff/pending
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 # sg13_lv tables at every corner
@@ -23,7 +41,7 @@ tables:
 
 # block benches at every corner, budgets of the architecture
 BLOCKS := core_current input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle
-blocks:
+blocks: extract
 	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench || exit 1; done
 
 # README results table, from the last whole run
@@ -32,6 +50,19 @@ readme:
 
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
+
+layout-png: $(GDS)
+	$(PYTHON) layout/tripler_core.py --png doc/img/tripler_core_layout.png
+
+# outside CI: block benches at the crossings, and the trim over mismatch samples and two crossings
+crossings: extract
+	$(PYTHON) doc/crossings.py -j 4
+
+bit-delay: extract
+	signoff sim $(CORE) bit_delay --corner ff_cold,ss_cold
+
+trim-record: extract
+	$(PYTHON) doc/trim_record.py -j 4
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,15 @@
 tripler at code 8, 2.2 GHz, +3 dBm available
+
+* BLOCKS
+* A configuration simulates the cells it lists in place of these copies, so the core's own
+* configuration takes the core from its layout and the rest from here.
+.include netlist/tripler_input.spice
+.include netlist/tripler_bias.spice
+.include netlist/tripler_core_passives.spice
+.include netlist/tripler_hpf.spice
+.include models/inductor.spice
+.include netlist/tripler_buffer.spice
+.include netlist/tripler_decap.spice
 .include netlist/tripler.spice
 
 * SUPPLY

@@ -1,4 +1,7 @@
-"""Main bench: trim, then long captures at 1.9, 2.2 and 2.4 GHz at the picked code, and S11."""
+"""Main bench: trim, then long captures at 1.9, 2.2 and 2.4 GHz at the picked code, and S11.
+
+Both return losses are also given at codes 0 and 15, the ends of V1's load.
+"""
 
 import os
 import sys
@@ -17,6 +20,8 @@ FREQUENCIES = (1.9e9, 2.2e9, 2.4e9)
 SETTLE = 25e-9
 PERIODS = 16
 TAIL = 20e-12
+END_CODES = (0, 15)
+END_PERIODS = 4
 SAVES = ("v(RFOUT)", "v(RFIN)", "v(src)", "v(VDD)", "i(Vdd)", "v(xdut.iout)",
          "v(xdut.xcore.v2b)", "v(xdut.gn)", "v(xdut.v1)", "v(xdut.bin)")
 
@@ -45,15 +50,29 @@ def long_capture(folder, code, f0):
     return t, waves
 
 
-def small_signal_return_loss(folder, code):
-    deck = folder / "s11.sp"
+def small_signal_return_loss(folder, code, name="s11"):
+    deck = folder / f"{name}.sp"
     write_deck(deck, None, code, 2.2e9, saves=("v(RFIN)",),
-               extra_lines=["ac lin 26 1.9e9 2.4e9", "let rl = -db(2*v(RFIN)-1)", "wrdata s11.txt rl"])
-    run_ngspice(deck, folder / "s11.log", outputs=["s11.txt"])
-    frequency, loss = read_wrdata(folder / "s11.txt")
+               extra_lines=["ac lin 26 1.9e9 2.4e9", "let rl = -db(2*v(RFIN)-1)", f"wrdata {name}.txt rl"])
+    run_ngspice(deck, folder / f"{name}.log", outputs=[f"{name}.txt"])
+    frequency, loss = read_wrdata(folder / f"{name}.txt")
     if len(loss) != 26:
         raise RuntimeError(f"S11 sweep gave {len(loss)} points, not 26")
     return float(np.min(loss))
+
+
+def driven_return_loss(folder, code, f0):
+    """Return loss at +3 dBm over a few periods after 25 ns of settling."""
+    saves = ("v(src)", "v(RFIN)")
+    duration = END_PERIODS / f0
+    deck = folder / f"driven_c{code}.sp"
+    write_deck(deck, SETTLE + duration + TAIL, code, f0, saves=saves)
+    run_ngspice(deck, deck.with_suffix(".log"), outputs=[CAPTURE])
+    t, source = read_wrdata(folder / CAPTURE, 4, 1)
+    _, port = read_wrdata(folder / CAPTURE, 4, 3)
+    source = phasors(t, source, [f0], SETTLE, duration)[f0]
+    port = phasors(t, port, [f0], SETTLE, duration)[f0]
+    return return_loss_db(source, port)
 
 
 def main():
@@ -100,6 +119,15 @@ def main():
     print(f"iout_dc_min_frac = {min(iout):.4f}")
     print(f"iout_dc_max_frac = {max(iout):.4f}")
     print(f"rl_min_db = {small_signal_return_loss(folder, code):.3f}")
+
+    # CODE ENDS
+    # V1's load spread over the codes belongs to the corner; a mismatch sample skips it
+    if os.environ.get("SIGNOFF_SEED"):
+        return
+    for end in END_CODES:
+        print(f"rl_c{end}_db = {small_signal_return_loss(folder, end, f's11_c{end}'):.3f}")
+    for end in END_CODES:
+        print(f"rl_driven_c{end}_db = {driven_return_loss(folder, end, max(FREQUENCIES)):.3f}")
 
 
 if __name__ == "__main__":

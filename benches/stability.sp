@@ -10,10 +10,19 @@ XDECAP2 VDD 0 tripler_decap
 * BIAS
 XBIAS VBN VBP VBPB VDD 0 tripler_bias
 
-* IOUT FIXTURE
-Iout 0 IOUT dc 0 ac 0
-Cout IOUT 0 0.25p
-Rout IOUT 0 600
+* SOURCE, LO OFF
+Rsrc RFIN 0 50
+
+* INPUT AND CORE AT CODE 8
+* The core's output conductance and capacitance are the filter's source impedance. With the
+* LO off V1 sits at VDD/2, so the drivers are linearised at their trip point.
+XINPUT RFIN V1 VDD 0 tripler_input
+VT0 T0 0 0
+VT1 T1 0 0
+VT2 T2 0 0
+VT3 T3 0 {vdd}
+XCORE V1 IOUT T0 T1 T2 T3 GN GP VDD 0 tripler_core
+XCOREP V1 IOUT T0 T1 T2 T3 GN GP VBN VBP VDD 0 tripler_core_passives
 
 * FILTER, BUFFER, LOAD
 XHPF IOUT BIN 0 tripler_hpf

@@ -24,7 +24,7 @@ slow, and the polarity needs an odd count. Fix: the drivers take V1 directly, on
 **Driver load on V1.** Direct drivers at fanout 1.5 into 2 um (n) and 4 um (p) inner units
 loaded V1 with 0.66 pF, far over the return-loss budget. Cause: every trim bit's NAND and NOR
 input hangs on V1 whatever the code, and the inverters sit at their trip point, where the
-Miller gain is largest. Fix: 1 um and 2 um units, a base of 4 units, fanout 2. V1's load is
+Miller gain is largest. Fix: 1 um and 2 um units, a base of 4 units, fanout 2 (the units are now drawn as two fingers each). V1's load is
 now 0.32 to 0.39 pF over the codes.
 
 **A delay element in the outer path.** A series rppd before the coupling capacitors
@@ -59,6 +59,103 @@ budgets stay open and the whole chain is judged by ``h3_out``.
 **Trimmed suppression under the stretch row.** The stretch row asks 14 dB after trim at tt;
 the last whole run gives 13.8 dB, at code 8, the best of the 16 codes. No design attempt has
 been aimed at it yet; it gates nothing.
+
+Margins for the drawn core
+--------------------------
+
+Before drawing the core we aimed for 3 dB over the third-harmonic row (-9 dBm at 1.9, 2.2
+and 2.4 GHz), 12 dB of fundamental and 10 dB of second harmonic below the third, at the
+five corners, the crossings and slow MOS at 1.08 V, 85 C with wcs passives (slow-hot). The
+figures below are at code 8 from a short three-frequency run of the schematic (25 ns of
+settling, 8 periods), every corner, unless stated. At the start the worst third harmonic
+was -11.7 dBm (slow-hot, 1.9 GHz) and the least fundamental suppression 12.2 dB (ff_cold,
+2.4 GHz).
+
+**A larger filter inductor alone.** 1.4 nH in place of 1.2 nH lifted 1.9 GHz at slow-hot
+to -9.1 dBm but dropped the fundamental suppression at ff_cold, 2.4 GHz, to 8.6 dB, under
+the row. Cause: the filter and the buffer's input form one peaked response, and moving the
+peak down trades the band's two ends. Fix: none on its own.
+
+**A fundamental trap in the filter's shunt arm.** L in series with 3.5 pF of cap_cmim, a
+zero at 2.15 GHz, with L retuned from 1.4 to 1.7 nH. At code 8 the fundamental went to 16
+dB or more below the third harmonic at every corner, and the worst third harmonic rose to
+-10.0 dBm with 1.55 nH. The trim then failed: its 16-code sweep went flat (0.6 dB of span
+at tt) and drifted to the low codes, so the procedure picked code 0 at ss_cold (-17.9 dBm
+at 2.4 GHz, against -9.5 dBm at code 8) and code 2 at sf_hot (-12.7 dBm). Cause: with the
+fundamental trapped, the output's fundamental no longer follows the combiner's cut, and
+the low codes, which also cut the combiner's current, win by a fraction of a dB. A trim of
+the cut depth has nothing to see behind such a filter. Fix: the plain T section stays.
+
+**Outer pair and buffer currents.** The combiner's replica resistors were lowered 23%
+(25% more outer current, 16 and 13 uA/um at ss_cold) and the buffer's from 3.3 to 2.4 kohm
+(6.2 to 7.3 mA at tt). The third harmonic rose 0.5 to 0.9 dB at the slow corners (worst
+-10.7 dBm, slow-hot, 1.9 GHz) and supply power at tt to 17.1 mW; the fundamental
+suppression at ff_cold, 2.4 GHz, fell from 12.2 to 11.2 dB. Kept, because it shares the
+margin between the two rows that extraction will spend.
+
+**Return loss at code 15.** The return-loss target was 11.5 dB at the worst code, which is
+code 15, since each enabled unit adds about 7.6 fF of driver Miller at V1. With the rsil
+termination (36.8 to 67.3 ohm over the corners) the main bench gave 9.9 dB at ff_cold
+(small signal) and 10.5 dB at sf_hot (driven) at code 15. An .ac probe of each part on V1
+at ff_cold, code 15, 2.4 GHz, gave 195 fF and 1.9 mS from the drivers, 300 fF from the two
+outer couplings and 48 fF from the rsil body. Three attempts, each run with ``main`` at
+every corner on the schematic:
+
+- R1 and R2 as rppd, 110 ohm each (49.8 to 60.5 ohm over the corners, almost no body
+  capacitance at V1). Code 15 reached 11.2 dB at ff_cold and 11.6 to 12.5 dB elsewhere;
+  the least fundamental suppression rose from 11.2 to 12.2 dB and supply power at tt fell
+  to 16.4 mW. Kept.
+- The same with both outer couplings at 200 fF. Code 15 reached 11.7 dB everywhere, but
+  H3-H1 at 2.2 GHz fell 1.3 to 2.3 dB at every code, so the trim could not recover it.
+  Not kept.
+- The same with 225 fF. Code 15 reached 11.6 dB everywhere, with the fundamental 10.96 dB
+  under the third harmonic at fs_hot. Not kept.
+
+Drivers at fanout 3, measured on a copy, reached 11.5 dB at ff_cold but cost 0.5 to 1.2 dB
+of third harmonic. The target stays missed by 0.3 dB at ff_cold on the schematic; with the
+core extracted, the whole run gives 12.8 dB or more at the picked code.
+
+After these attempts the third-harmonic target stays missed on the schematic by 1.7 dB
+at slow-hot (-10.7 dBm at 1.9 GHz), after three attempts (the inductor, the trap and the
+currents); the fundamental target is met on the schematic (12.2 dB least, with the rppd
+termination); the return-loss target stays missed by 0.3 dB at ff_cold, code 15. Every
+locked row still holds on the schematic, and the extracted rows decide. With the core
+extracted the slow-hot case gives -8.1 dBm, and the fundamental suppression falls to
+10.9 dB at fs_hot, under the 12 dB target (see the results table in the README).
+
+Drawn core
+----------
+
+**Bits of unequal delay.** The first drawing gave each bit's gate nodes 6.1, 4.8, 3.9 and
+3.1 fF of wiring per unit for bits 0 to 3, because about 3 fF per bit comes from its
+neighbours and the join across the centre whatever its weight. With the core extracted,
+bit 0 switched 13 to 15 ps after bit 3 at ff_cold and up to 24 ps at ss_cold
+(``bit_delay``), where the schematic gave under 5 ps. Rail-tied dummy Metal3 beside every
+vertical evened the wiring to 11.0 to 8.9 fF per unit and cost 1.1 dB of H3 at tt. Fix:
+dummy Metal3 only on bits 1 to 3, sized to bring each to bit 0's 6.1 fF per unit (75 fF in
+all). The spread fell under 4 ps at both corners, the step from code 8 to 9 stopped going
+the wrong way, and the fundamental suppression at code 8, tt, fell from 16.7 to 15.1 dB
+(``function`` on the extracted core, fingers merged).
+
+**One device per finger.** Magic's netlist holds one device per drawn finger, 384 in all,
+and ran the function bench 5.0 times slower than the schematic (2.66 against 0.53 CPU-s per
+simulated ns). It also read 1.55 dB more fundamental at tt than the same netlist with its
+fingers merged, because the kit's model divides the outer fringe capacitance by ng, so
+each one-finger device carries a whole device's fringe (about 40% more gate capacitance).
+Fix: layout/merge_fingers.py merges each schematic device's fingers back into one instance
+with ng, w and the diffusion areas summed and every wiring capacitor kept. Splitting the
+merged netlist back into single fingers with even areas reproduced Magic's netlist within
+0.01 degrees.
+
+**Trim off centre once extracted.** With the core extracted the procedure picked codes 12
+to 15 (15 at ss_cold, the top of the range), where the schematic had peaked at 4 to 8. We
+doubled the base pair and its driver (8 units) to bring the peak back to code 8. The
+procedure then picked code 0 at tt, ff_cold and fs_hot, and the fundamental suppression at
+the picked code fell by 1.1 to 1.5 dB at every corner (10.8 dB at ss_cold). Cause: the
+larger base driver switches 6 to 10 ps ahead of the bits, whose gate wiring is evened to
+bit 0's, so half of the inner current at code 8 is early. Fix: reverted to a base of 4
+units. The trim stays centred above code 8 (see the trim record); matching the base's
+delay to the bits' is the next step.
 
 Benches
 -------

@@ -16,7 +16,7 @@ from tripler.harmonics import extract, read_wrdata
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tripler") / "spec"
 OUT = Path(__file__).resolve().parent / "img"
 CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
-NOTE = "schematic, signoff run"
+NOTE = "core extracted, signoff run"
 
 
 def figures(log):

@@ -2,8 +2,9 @@
 .subckt tripler_input RFIN V1 VDD VSS
 
 * COUPLING CAPACITOR
-* Bottom plates (Metal5, MINUS) face RFIN so their substrate capacitance loads the 50 ohm
-* source and stays out of the shunt budget at V1; the top plates shield V1 from the substrate
+* Bottom plates (Metal5, MINUS) face RFIN and the top plates shield V1 from the substrate.
+* The plates' substrate capacitance costs the return loss about as much at RFIN as at V1:
+* 1.8 dB at ff_cold, code 15, 2.4 GHz, or 0.1 dB for each 10 fF of the estimate
 XC1 V1 RFIN cap_cmim w=60u l=60u      ; four 5.4 pF tiles, 21.6 pF drawn, 19.4 pF at cap bcs
 XC2 V1 RFIN cap_cmim w=60u l=60u
 XC3 V1 RFIN cap_cmim w=60u l=60u
@@ -11,11 +12,12 @@ XC4 V1 RFIN cap_cmim w=60u l=60u
 Cplate RFIN VSS 0.16p                 ; bottom-plate estimate, 14400 um2 of Metal5 at ~9 aF/um2 plus fringe
 
 * TERMINATION DIVIDER
-* 100 ohm each: 50 ohm to AC ground and V1 at VDD/2. They carry 6 mA DC at tt and 9 mA at
-* ff_cold (bcs, cold, 1.32 V), plus the signal; 6 um keeps that under 1.6 mA/um rms against
-* rsil's 2 mA/um
-XR1 VDD V1 VSS rsil w=6u l=84.7u b=0  ; 100 ohm typ
-XR2 V1 VSS VSS rsil w=6u l=84.7u b=0  ; 100 ohm typ
+* rppd holds the termination at 49.8 to 60.5 ohm over the locked corners, where rsil spanned
+* 36.8 to 67.3 ohm, and its body adds 3 fF at V1 against rsil's 50 fF. Each arm carries 5.5 mA
+* DC at tt and 6.6 mA at ff_cold plus the signal, 7.3 mA rms at most; 8 um keeps that at
+* 0.9 mA/um against rppd's 1.2 mA/um (SG13G2 process specification, Rppd)
+XR1 VDD V1 VSS rppd w=8u l=3.12u b=0  ; 110 ohm typ; 55 ohm is ff_cold's best return loss at code 15
+XR2 V1 VSS VSS rppd w=8u l=3.12u b=0  ; 110 ohm typ
 
 * WIRE ESTIMATES
 Cwire_v1 V1 VSS 20f                   ; wire estimate, V1 to the core

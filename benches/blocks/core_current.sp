@@ -17,7 +17,8 @@ VT0 T0 0 0
 VT1 T1 0 0
 VT2 T2 0 0
 VT3 T3 0 {vdd}
-XCORE V1 IOUT T0 T1 T2 T3 VBN VBP VDD 0 tripler_core
+XCORE V1 IOUT T0 T1 T2 T3 GN GP VDD 0 tripler_core
+XCOREP V1 IOUT T0 T1 T2 T3 GN GP VBN VBP VDD 0 tripler_core_passives
 
 * The zero-volt source reads the current that the combiner drives into the filter
 Vsense IOUT FILTER 0
