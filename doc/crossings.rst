@@ -4,7 +4,7 @@ Crossings
 The locked corners pair slow transistors with slow passives and fast with fast. Before the
 corners count as closed, the architecture (section "Outside CI, before the corners count as
 closed") asks for each block's shortest bench once at the crossings that the specification's
-ranges allow. We ran them outside CI, from a configuration of their own
+ranges allow. They ran outside CI, from a configuration of their own
 (benches/crossings.toml, the same cells, schematics and ngspice options as the sign-off
 configuration, six crossings and no rows). The benches are the block decks, the whole
 tripler at code 8 and 2.2 GHz (``function``) and the buffer loop with its real source

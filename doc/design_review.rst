@@ -5,7 +5,7 @@ The plan was reviewed twice before and during the first cut: once for ordinary o
 limits and budgets (R1 to R8), and once more for the combiner's conduction, the outer pair's
 timing and the DC level at IOUT (C1 to C3). The first cut was reviewed again before the core
 was drawn, for margins, layout, extraction and CI time (F1 to F7). Each finding below names its failing case as the
-reviewers worked it by hand, the fix we made, and the run or test that covers it today. A
+reviewers worked it by hand, the fix made, and the run or test that covers it today. A
 figure names its run and says whether the core was extracted; R and C rows are as they stood
 for the first cut, on the schematic.
 
@@ -146,13 +146,13 @@ for the first cut, on the schematic.
        and the layout adds dummy Metal3 on bits 1 to 3 to bring each to bit 0's 6.1 fF of
        gate wiring per unit.
      - ``bit_delay`` in the core's configuration (``make bit-delay``): the spread of the
-       bits' delays is at most 1.3 ps at ff_cold and 2.8 ps at ss_cold (doc/layout.rst). The
+       bits' delays is at most 1.3 ps at ff_cold and 2.8 ps at ss_cold (Core layout, Bit delays). The
        trim bench's 16-code sweep at every corner.
    * - F5
      - The best code is 8 everywhere and the sweep is flat, so the trim has nothing to show.
      - moderate
      - ``make trim-record`` runs the trim bench on the 10 mismatch samples at tt and at the
-       two crossings that move the suppression most, into doc/trim_record.rst.
+       two crossings that move the suppression most, into the Trim record.
      - That record. With the core extracted the best code sits at 12 to 15, above the
        design centre (listed as ``trim_centre``).
    * - F6
@@ -168,4 +168,4 @@ for the first cut, on the schematic.
      - layout/merge_fingers.py merges each device's fingers back into one instance with the
        wiring kept (the ``extracted`` key). The function bench runs at 0.53 CPU-s per
        simulated ns against 2.66 per finger.
-     - The run time of every clean-clone CI run, recorded in doc/run_time.rst.
+     - The run time of every clean-clone CI run, recorded in the note Run time.

@@ -63,7 +63,7 @@ been aimed at it yet; it gates nothing.
 Margins for the drawn core
 --------------------------
 
-Before drawing the core we aimed for 3 dB over the third-harmonic row (-9 dBm at 1.9, 2.2
+Before the core was drawn, the design aimed for 3 dB over the third-harmonic row (-9 dBm at 1.9, 2.2
 and 2.4 GHz), 12 dB of fundamental and 10 dB of second harmonic below the third, at the
 five corners, the crossings and slow MOS at 1.08 V, 85 C with wcs passives (slow-hot). The
 figures below are at code 8 from a short three-frequency run of the schematic (25 ns of

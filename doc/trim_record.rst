@@ -5,10 +5,10 @@ The trim sets the depth of the combiner's cuts, code 0 to 15 on T3 to T0, with c
 the design centre and on open pins. In the review of the first cut (F5) the best code was 8
 at every locked corner, so the trim loss read 0 dB with nothing to correct. This record
 shows what the trim corrects on the 10 mismatch samples at tt and at the two crossings whose
-suppression at code 8 moves furthest from tt, ss_bcs_cold and sf_high_cold (see Crossings).
+suppression at code 8 moves furthest from tt, ss_bcs_cold and ss_wcs_hot (see Crossings).
 
 For each case the trim bench runs the procedure on that part, then steps all 16 codes in one
-run, each settled 25 ns and captured for 16 periods at 2.2 GHz. We record the code that the
+run, each settled 25 ns and captured for 16 periods at 2.2 GHz. The record gives the code that the
 procedure picked, the best of the 16 codes, the trim loss (H3-H1 of the best code less that
 of the picked one) and the span of the sweep (greatest less least H3-H1). On a mismatch
 sample the procedure picks on the sample itself, whereas the main bench picks on the
@@ -18,23 +18,25 @@ figures below.
 Findings
 --------
 
-From the runs recorded under Figures, made on the netlists as committed in 5332129:
+From the runs recorded under Figures, with the core extracted from its layout:
 
-- The best code leaves 8 in 12 of the 13 cases, but mismatch does not move it. The best
-  code at tt is 4 on the nominal part and 4 in each of the 10 samples. Mismatch shifts the
-  whole sweep by up to 0.6 dB and leaves its peak in place, so a code held at 4 would lose
-  nothing on these samples. The first cut peaked at code 8. The core has since changed
-  (trim bits as scaled two-finger units), and we did not rerun the first cut to separate
-  the causes.
-- The sweep is flat at the top. On the nominal part at tt, codes 3 to 8 lie within 0.2 dB
-  of the best, and over the samples code 8 lies 0.07 to 0.32 dB under it.
-- Process moves the peak more than mismatch does. At ss_bcs_cold the best code is 8, and
-  tt's best code (4) would lose 0.75 dB there. The low codes lose most (9.3 dB at code 0, a
-  4.9 dB span), and code 0 would miss the specification's 10 dB there at 2.2 GHz. Codes 8
-  to 14 lie within 0.2 dB of the best.
-- At sf_high_cold the sweep keeps the shape it has at tt, with the best code at 4 and code
-  8 0.32 dB under it.
-- The trim loss is 0.047 dB or less in every case, against the specification's 1 dB.
+- The best code leaves 8 in 12 of the 13 cases, but at tt it hardly matters. The sweep
+  climbs from 13.7 dB at code 0 to a plateau from code 8 up; on the nominal part the best
+  code is 12, and code 8 lies 0.10 dB under it. Over the 10 samples the best code is 8,
+  12, 14 or 15, code 8 lies 0.00 to 0.17 dB under the best, and mismatch shifts the whole
+  sweep by up to 0.7 dB without moving its plateau. A code held at 8 would lose at most
+  0.17 dB on these samples.
+- The steps are steady below the plateau and flat on it. On the nominal part each step
+  from code 0 to 8 gains 0.15 to 0.64 dB, except the carry from code 3 to 4, which loses
+  0.07 dB; from code 8 to 15 the sweep stays within 0.12 dB, with steps of -0.06 to
+  +0.11 dB.
+- Process moves the peak where mismatch does not. At both slow crossings the sweep rises to
+  the top of the range: the best code is 15, 0.77 dB (ss_bcs_cold) and 0.60 dB (ss_wcs_hot)
+  above code 8, with spans of 5.1 and 3.8 dB. The peak may lie beyond code 15, so the
+  range does not reach the slow parts' optimum; this stays open on the pending list
+  (trim_centre). Code 0 gives 7.75 dB at ss_bcs_cold, under the specification's 10 dB at
+  2.2 GHz, so there the code the procedure picks matters.
+- The trim loss is 0.021 dB or less in every case, against the specification's 1 dB.
 - Only 2.2 GHz input was swept, as in the trim procedure.
 
 Figures
@@ -42,7 +44,7 @@ Figures
 
 .. trim record: begin
 
-The figures below come from the runs made on 2026-12-23 by ``python3 doc/trim_record.py --out build/signoff/trim_record -j 4 --crossings ss_bcs_cold,sf_high_cold``, which calls ``signoff sim signoff/tripler.toml trim --corner tt --samples 10 --out build/signoff/trim_record/samples -j 4`` and ``signoff sim benches/crossings.toml trim --corner ss_bcs_cold,sf_high_cold --out build/signoff/trim_record/crossings -j 4``. Every figure is from the schematic, since no layout is extracted yet.
+The figures below come from the runs made on 2026-12-23 by ``python3 doc/trim_record.py --out build/signoff/trim_record -j 4 --crossings ss_bcs_cold,ss_wcs_hot``, which calls ``signoff sim signoff/tripler.toml trim --corner tt --samples 10 --out build/signoff/trim_record/samples -j 4`` and ``signoff sim benches/crossings.toml trim --corner ss_bcs_cold,ss_wcs_hot --out build/signoff/trim_record/crossings -j 4``. The core is simulated from its extracted layout, fingers merged back (make extract); the other blocks are schematics with estimated wiring.
 
 ============  ===========  =========  ==============  =========  =====================  ====================
 case          picked code  best code  trim loss (dB)  span (dB)  best less code 8 (dB)  H3-H1 at picked (dB)
@@ -59,19 +61,19 @@ tt sample 8   12           14         0.006           1.98       0.07           
 tt sample 9   12           12         0.000           1.94       0.12                   15.88
 tt sample 10  12           15         0.021           2.13       0.12                   15.89
 ss_bcs_cold   15           15         0.000           5.13       0.77                   12.88
-sf_high_cold  8            12         0.017           1.79       0.02                   16.41
+ss_wcs_hot    15           15         0.000           3.79       0.60                   13.41
 ============  ===========  =========  ==============  =========  =====================  ====================
 
 The best code leaves 8 in 12 of the 13 cases that ran.
 
-=========  ===================================================================================================================
+=========  =====================================================================================================
 best code  cases
-=========  ===================================================================================================================
+=========  =====================================================================================================
 8          tt sample 7
-12         tt nominal, tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 9, sf_high_cold
+12         tt nominal, tt sample 1, tt sample 2, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 9
 14         tt sample 8
-15         tt sample 10, ss_bcs_cold
-=========  ===================================================================================================================
+15         tt sample 10, ss_bcs_cold, ss_wcs_hot
+=========  =====================================================================================================
 
 Over the 10 mismatch samples at tt the best code is 8 or 12 or 14 or 15, against 12 on the nominal part, and code 8 lies 0.00 to 0.17 dB under the best.
 
@@ -92,7 +94,7 @@ tt sample 8   13.90  14.44  14.68  15.16  15.09  15.21  15.49  15.66  15.81  15.
 tt sample 9   13.93  14.52  14.68  15.20  15.18  15.31  15.53  15.71  15.75  15.74  15.67  15.74  15.88  15.81  15.87  15.87
 tt sample 10  13.78  14.44  14.62  15.18  15.02  15.19  15.44  15.64  15.80  15.79  15.74  15.82  15.89  15.84  15.91  15.92
 ss_bcs_cold   7.75   9.04   9.69   10.48  10.78  11.21  11.51  11.85  12.10  12.27  12.34  12.51  12.64  12.71  12.79  12.88
-sf_high_cold  14.63  15.23  15.43  15.88  15.84  15.94  16.15  16.27  16.41  16.36  16.32  16.34  16.42  16.34  16.37  16.32
+ss_wcs_hot    9.62   10.52  10.85  11.56  11.63  11.99  12.25  12.60  12.81  12.93  12.93  13.09  13.22  13.27  13.33  13.41
 ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. trim record: end

@@ -116,7 +116,7 @@ The core is one cell of 69.8 by 30.7 um: the P stack above IOUT and the N stack 
 mirror-symmetric about it, each trim bit's fingers split about the centre line, dummies at
 the row ends, and V1 along one Metal3 spine. `signoff/tripler_core.toml` checks it (the
 kit's DRC, LVS, a C-only extraction and the main function with the core extracted).
-Floor plan, extraction and bit delays are in doc/layout.rst.
+The note Core layout gives the floor plan, extraction and bit delays.
 
 ![Drawn core](doc/img/tripler_core_layout.png)
 
