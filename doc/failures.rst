@@ -113,7 +113,8 @@ every corner on the schematic:
 
 Drivers at fanout 3, measured on a copy, reached 11.5 dB at ff_cold but cost 0.5 to 1.2 dB
 of third harmonic. The target stays missed by 0.3 dB at ff_cold on the schematic; with the
-core extracted, the whole run gives 12.8 dB or more at the picked code.
+core extracted, the whole run gives 12.76 dB or more at codes 0 and 15 and at the
+picked code, at every corner.
 
 After these attempts the third-harmonic target stays missed on the schematic by 1.7 dB
 at slow-hot (-10.7 dBm at 1.9 GHz), after three attempts (the inductor, the trap and the

@@ -1,27 +1,57 @@
 Run time
 ========
 
-We measured the run time once, in the whole run that ``.ci/run`` made on a clean clone on
-2026-12-22 (8 cores). ``signoff run signoff/tripler.toml`` took 9 min 55 s of wall time and
-65 CPU-minutes. The 30 minute aim is met, so no step or settling time was shortened.
+The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
+``time`` around it. The last one, at commit 06d158e on 2026-12-23 (8 cores), ran both
+configurations whole, each with its planted fault, and took 12 min 52 s of wall time and
+85.0 CPU-minutes (84.3 user, 0.7 system), against the 150 CPU-minute limit. The first cut's
+run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes.
+
+=========================  =========================================================
+part                       wall time in that run
+=========================  =========================================================
+pytest                     2 s
+layout and extraction      under 10 s (``make extract``: draw, Magic's netlist, merge)
+tripler_core.toml          DRC 7 s, LVS 1 s, extraction 1 s, ``function`` 21 s, the
+                           crossed-gates fault 2 s
+tripler.toml               spec 722 s (every row, five corners, the slow-hot case and
+                           10 mismatch samples), the termination fault 20 s
+=========================  =========================================================
+
+On a machine of 2 cores the same 85 CPU-minutes take about 43 minutes of wall time, inside
+CI's 120 minutes.
+
+Extracted core
+--------------
+
+The core is simulated from its extraction (capacitance only). Magic's netlist has one
+device per drawn finger, 384 in all; before the benches were moved onto it, the function
+bench at tt was timed on both netlists: 2.66 CPU-s per simulated ns on Magic's netlist and
+0.53 on the same netlist with each schematic device's fingers merged back
+(layout/merge_fingers.py), the schematic's own rate. Every bench runs the merged netlist.
+The review of the first cut (F7) put a whole run on one device per finger near 430
+CPU-minutes. No dwell or
+capture was shortened.
+
+Benches
+-------
 
 Each ngspice run has one thread, so a bench's wall time at one corner is its CPU time. The
-times below are at tt, from the first to the last file that the bench wrote in its run
-folder (build/signoff/tripler/spec/BENCH/tt).
+times below are from the clean-clone run above, from the first to the last file that the
+bench wrote in its run folder (build/signoff/tripler/spec/BENCH/CORNER).
 
-=========  ====================================================  ===========
-bench      simulated                                             time at tt
-=========  ====================================================  ===========
-function   35 ns                                                 16 s
-main       134 ns of trim, then 3 captures of 25 ns plus 16      106 s
-           periods, and S11
-trim       134 ns of trim, then 16 codes of 25 ns plus 16        287 s
+=========  ====================================================  ===========  ================
+bench      simulated                                             time at tt   slowest elsewhere
+=========  ====================================================  ===========  ================
+function   35 ns                                                 21 s         23 s (ss_cold)
+main       134 ns of trim, then 3 captures of 25 ns plus 16      162 s        152 s (slow-hot);
+           periods, S11, and return loss at codes 0 and 15                    131 s a sample
+trim       134 ns of trim, then 16 codes of 25 ns plus 16        337 s        344 s (ss_cold)
            periods (651 ns in all)
-pm         134 ns of trim, 75 ns of phase modulation, .noise     97 s
-startup    150 ns                                                65 s
+pm         134 ns of trim, 75 ns of phase modulation, .noise     101 s
+startup    150 ns                                                71 s
 stability  two .ac sweeps                                        under 1 s
-=========  ====================================================  ===========
+=========  ====================================================  ===========  ================
 
-The transistor-level tripler runs at about 0.45 CPU-s per simulated ns. The main bench
-also runs 10 mismatch samples at tt, about 106 s each. The trim bench is the longest run
-and sets the wall time of the corners, which signoff runs side by side.
+The main bench also runs 10 mismatch samples at tt. The trim bench is the longest run and
+sets the wall time of the corners, which signoff runs side by side.
