@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from markers import between
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
@@ -164,10 +166,7 @@ def render(corners, runs, summary, script, command, days):
 
 def write(document, block):
     text = document.read_text() if document.exists() else f"Crossings\n=========\n\n{BEGIN}\n{END}\n"
-    if BEGIN not in text or END not in text:
-        sys.exit(f"{document}: no crossings markers")
-    head, rest = text.split(BEGIN, 1)
-    document.write_text(f"{head}{BEGIN}\n\n{block}\n\n{END}{rest.split(END, 1)[1]}")
+    document.write_text(between(text, BEGIN, END, f"\n{block}\n", document))
 
 
 def main():

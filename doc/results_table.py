@@ -6,14 +6,13 @@ import re
 import sys
 from pathlib import Path
 
+from markers import between
+
 CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
 
 
 def replace(text, name, block):
-    begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
-    if begin not in text or end not in text:
-        sys.exit(f"README.md: no {name} markers")
-    return re.sub(re.escape(begin) + ".*?" + re.escape(end), lambda _: f"{begin}\n{block}\n{end}", text, flags=re.S)
+    return between(text, f"<!-- {name}: begin -->", f"<!-- {name}: end -->", block, "README.md")
 
 
 def figures(log):

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from markers import between
+
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "trim_record.rst"
 BEGIN, END = ".. trim record: begin", ".. trim record: end"
@@ -104,10 +106,7 @@ def run_days(folders):
 
 def write(document, block):
     text = document.read_text() if document.exists() else f"Trim record\n===========\n\n{BEGIN}\n{END}\n"
-    if BEGIN not in text or END not in text:
-        sys.exit(f"{document}: no trim record markers")
-    head, rest = text.split(BEGIN, 1)
-    document.write_text(f"{head}{BEGIN}\n\n{block}\n\n{END}{rest.split(END, 1)[1]}")
+    document.write_text(between(text, BEGIN, END, f"\n{block}\n", document))
 
 
 def simulate(command, out, record):
