@@ -5,7 +5,10 @@ The run time is measured in every whole run that ``.ci/run`` makes on a clean cl
 ``time`` around it. The last one, at commit 06d158e on 2026-12-23 (8 cores), ran both
 configurations whole, each with its planted fault, and took 12 min 52 s of wall time and
 85.0 CPU-minutes (84.3 user, 0.7 system), against the 150 CPU-minute limit. The first cut's
-run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes.
+run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes. A later clean-clone
+run at commit 20f75dd (8 cores, the same verdicts; only documents and their scripts had
+changed) took 13 min 21 s of wall time and 87.6 CPU-minutes (86.9 user, 0.7 system); the
+tables below are from the run at 06d158e.
 
 =========================  =========================================================
 part                       wall time in that run
@@ -30,8 +33,7 @@ bench at tt was timed on both netlists: 2.66 CPU-s per simulated ns on Magic's n
 0.53 on the same netlist with each schematic device's fingers merged back
 (layout/merge_fingers.py), the schematic's own rate. Every bench runs the merged netlist.
 The review of the first cut (F7) put a whole run on one device per finger near 430
-CPU-minutes. No dwell or
-capture was shortened.
+CPU-minutes. No dwell or capture was shortened.
 
 Benches
 -------
