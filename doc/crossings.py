@@ -10,13 +10,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from markers import between
+from records import between, figures as log_figures, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 BEGIN, END = ".. crossings: begin", ".. crossings: end"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # FIGURES PER BENCH
 # (printed name, column heading, scale)
@@ -80,8 +79,7 @@ def figures(folder):
     for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.exists():
-            for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?=\s|$)", path.read_text(errors="replace")):
-                found[name.lower()] = float(value)
+            found.update(log_figures(path))
     return found
 
 
@@ -103,13 +101,6 @@ def failure(summary, values, wanted):
         return summary
     missing = [name for name in wanted if name not in values]
     return f"printed no {', '.join(missing)}" if missing else ""
-
-
-def table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
 
 
 def number(value):

@@ -1,6 +1,5 @@
 """Draws the datasheet plots in doc/img from a whole run's folder (build/signoff/tripler)."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -12,15 +11,12 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tripler.harmonics import extract, read_wrdata
+from records import figures
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tripler") / "spec"
 OUT = Path(__file__).resolve().parent / "img"
 CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
 NOTE = "core extracted, signoff run"
-
-
-def figures(log):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
 
 
 def spectrum():

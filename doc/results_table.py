@@ -2,21 +2,16 @@
 
 import datetime
 import math
-import re
 import sys
 from pathlib import Path
 
-from markers import between
+from records import between, figures
 
 CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
 
 
 def replace(text, name, block):
     return between(text, f"<!-- {name}: begin -->", f"<!-- {name}: end -->", block, "README.md")
-
-
-def figures(log):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
 
 
 def budget(spec):

@@ -8,12 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from markers import between
+from records import between, figures, table
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "trim_record.rst"
 BEGIN, END = ".. trim record: begin", ".. trim record: end"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CODES = range(16)
 CENTRE = 8
 SAMPLES = 10
@@ -21,13 +20,6 @@ SAMPLES = 10
 # The two crossings whose suppression at code 8 and 2.2 GHz (function bench, core extracted)
 # lies furthest from that at tt; both lie below it (see Crossings)
 CROSSINGS = ("ss_bcs_cold", "ss_wcs_hot")
-
-
-def figures(path):
-    """{name: last value} of the 'name = number' lines of a log."""
-    text = path.read_text(errors="replace")
-    return {name.lower(): float(value)
-            for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?=\s|$)", text)}
 
 
 def outcome(folder):
@@ -43,13 +35,6 @@ def outcome(folder):
     sweep = [values[f"fund_sup_c{code}_db"] for code in CODES]
     return {"picked": int(values["code"]), "best": int(values["best_code"]), "loss": values["loss_db"],
             "span": max(sweep) - min(sweep), "sweep": sweep}, ""
-
-
-def table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
 
 
 def render(cases, commands, days):

@@ -1,0 +1,30 @@
+"""What the generated records share: a run's printed figures, reST tables and the marker
+blocks that the scripts renew in place."""
+
+import re
+import sys
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def figures(path):
+    """{name: last value} of the 'name = number' lines of a log."""
+    text = path.read_text(errors="replace")
+    return {name.lower(): float(value)
+            for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?=\s|$)", text)}
+
+
+def table(header, rows):
+    """A simple reST table of header and rows, every cell a string."""
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+
+
+def between(text, begin, end, block, where):
+    """text with everything between begin and end (markers kept) replaced by block."""
+    if begin not in text or end not in text:
+        sys.exit(f"{where}: no '{begin}' and '{end}' markers")
+    head, rest = text.split(begin, 1)
+    return f"{head}{begin}\n{block}\n{end}{rest.split(end, 1)[1]}"
