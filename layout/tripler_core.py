@@ -8,7 +8,9 @@ from pathlib import Path
 
 import gdstk
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("tripler_core.py: PDK_ROOT is not set; it names the folder that holds the ihp-sg13g2 kit")
+KIT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
