@@ -1,7 +1,7 @@
 sg13_lv device tables
 =====================
 
-We size every transistor of the tripler from one table of the kit's sg13_lv devices,
+Every transistor of the tripler is sized from one table of the kit's sg13_lv devices,
 measured by the testbench ``device_tables`` at each locked corner. The testbench sweeps Vgs
 of an NMOS and a PMOS with W = 10 um in ten 1 um fingers, at L = 0.13 um and L = 0.26 um,
 with Vds held at VDD/2 of the corner and the source on the bulk. All figures below are from

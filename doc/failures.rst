@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-the schematic. The combiner figures come from exploration runs of earlier core sizes, with
+the schematic, except where an entry says that the core was extracted. The combiner figures come from exploration runs of earlier core sizes, with
 IOUT loaded by 0.25 pF and a 2 pF, 100 ohm stand-in for the filter, at tt, 2.2 GHz, +3 dBm,
 code 8 unless stated; those runs are not kept. The core as it stands is measured between its
 real neighbours by ``core_current`` (0.65 mA of 3f current into the filter at tt).
@@ -16,7 +16,7 @@ combiner gave a square wave: H1 1.05 mA against H3 0.33 mA (-10 dB). Cause: the 
 follows the outer gate's swing over its overdrive. Fix: 300 fF coupling, a swing of 0.25 to
 0.3 V, which brought H3-H1 to -3 dB.
 
-**Pre-driver chain, V2 half a period late.** To unload V1 we fed the trim drivers from two
+**Pre-driver chain, V2 half a period late.** To unload V1, the trim drivers were fed from two
 inverters. The three stages took about 300 ps with a 0.45 V sine input, so V2 came nearly in
 phase with V1 and H3-H1 fell to -13.5 dB. Cause: a sine edge at 2.2 GHz makes each stage
 slow, and the polarity needs an odd count. Fix: the drivers take V1 directly, one gate delay.
@@ -56,9 +56,18 @@ gain and lower the transimpedance faster. Widths from 60 to 260 um and currents 
 8.5 mA were tried. The fix so far is the filter retune and the core's larger current; the
 budgets stay open and the whole chain is judged by ``h3_out``.
 
-**Trimmed suppression under the stretch row.** The stretch row asks 14 dB after trim at tt;
-the last whole run gives 13.8 dB, at code 8, the best of the 16 codes. No design attempt has
-been aimed at it yet; it gates nothing.
+**Trimmed suppression under the stretch row.** The stretch row asks 14 dB after trim at tt.
+The first cut gave 13.8 dB on the schematic at code 8, the best of the 16 codes (clean-clone
+run at 3eaaa45). With the core extracted it gives 12.5 dB, the least of the three input
+frequencies, at code 12, the code the procedure picked (clean-clone runs at 06d158e and
+20f75dd). No design attempt has been aimed at it yet; it gates nothing.
+
+**Filter ratios under budget.** The filter's impedance from IOUT at 3f over that at f, and
+at 3f over that at 2f, is 9.7 to 12.3 dB and -3.3 to -0.2 dB against 16 and 2 dB
+(``hpf_ac``, at the locked corners by ``make blocks`` and at the crossings). No attempt has
+aimed at the ratios on their own. The fundamental trap under Margins for the drawn core
+deepened the filter's cut at f, but was not kept, because the trim then had nothing to see.
+The whole chain meets the fundamental and second-harmonic rows, so the budget stays open.
 
 Margins for the drawn core
 --------------------------
@@ -149,8 +158,8 @@ merged netlist back into single fingers with even areas reproduced Magic's netli
 0.01 degrees.
 
 **Trim off centre once extracted.** With the core extracted the procedure picked codes 12
-to 15 (15 at ss_cold, the top of the range), where the schematic had peaked at 4 to 8. We
-doubled the base pair and its driver (8 units) to bring the peak back to code 8. The
+to 15 (15 at ss_cold, the top of the range), where the schematic had peaked at 4 to 8. The
+base pair and its driver were doubled (8 units) to bring the peak back to code 8. The
 procedure then picked code 0 at tt, ff_cold and fs_hot, and the fundamental suppression at
 the picked code fell by 1.1 to 1.5 dB at every corner (10.8 dB at ss_cold). Cause: the
 larger base driver switches 6 to 10 ps ahead of the bits, whose gate wiring is evened to
