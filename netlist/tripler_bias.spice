@@ -22,7 +22,8 @@ XM2 VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0 ad=0
 XC2 VBP VDD cap_cmim w=25.8u l=25.8u                      ; 1 pF filter to VDD, so Vsg holds under supply ripple
 
 * VBPB REPLICA
-* Buffer PMOS MP8 (120 um of 1 um fingers): 71 uA/um at tt, 7.3 mA. At 0.15 V of overdrive
+* Buffer PMOS MP8 (120 um of 1 um fingers): 7.3 mA at tt, 61 uA/um, mirrored from a
+* replica at 71 uA/um (buffer_ac). At 0.15 V of overdrive
 * (8 uA/um) MP8 would need about 800 um and 1 pF of gate, beyond the buffer's 0.6 pF input
 * budget, so this replica runs at about 0.45 V of overdrive
 XR3 VBPB VSS VSS rppd w=1u l=9.1u b=0                     ; 2.4 kohm, 141 uA at tt, 0.3 dB more buffer gain than 3.3 kohm

@@ -4,8 +4,8 @@
 * Wider devices raise the gain but lower BIN's transimpedance faster: the Miller current
 * through Cgd, lagging behind the output pole, loads BIN with about 5 mS at 6.6 GHz.
 * 120 um each gives close to the best product of the two at every corner.
-XMN7 OUTN IN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24       ; 5 um fingers, 52 uA/um at 6.2 mA
-XMP8 OUTN PGATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=120   ; 1 um fingers like the VBPB replica, 52 uA/um
+XMN7 OUTN IN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24       ; 5 um fingers, 61 uA/um at 7.3 mA (tt)
+XMP8 OUTN PGATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=120   ; 1 um fingers like the VBPB replica, 61 uA/um
 
 * SELF BIAS
 * VPROBE is a zero-volt probe, a wire when drawn. The stability bench injects through it

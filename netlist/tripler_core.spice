@@ -4,8 +4,8 @@
 * undrawn and stand in tripler_core_passives; extraction supplies the wiring.
 
 * OUTER PAIR
-XMP3 pd GP VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30   ; 16 uA/um from VBP, 2.4 mA at the crossing
-XMN6 nd GN VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18    ; 20 uA/um from VBN, 1.8 mA at the crossing
+XMP3 pd GP VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30   ; mirrors the VBP replica, 19.9 uA/um at tt
+XMN6 nd GN VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18    ; mirrors the VBN replica, 24.6 uA/um at tt
 
 * BASE INNER PAIR AND ITS DRIVER
 * The drivers see V1 directly, so V2 lags V1 by one gate delay only. A chain of
