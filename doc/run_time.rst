@@ -5,10 +5,11 @@ The run time is measured in every whole run that ``.ci/run`` makes on a clean cl
 ``time`` around it. The last one, at commit 06d158e on 2026-12-23 (8 cores), ran both
 configurations whole, each with its planted fault, and took 12 min 52 s of wall time and
 85.0 CPU-minutes (84.3 user, 0.7 system), against the 150 CPU-minute limit. The first cut's
-run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes. A later clean-clone
-run at commit 20f75dd (8 cores, the same verdicts; only documents and their scripts had
-changed) took 13 min 21 s of wall time and 87.6 CPU-minutes (86.9 user, 0.7 system); the
-tables below are from the run at 06d158e.
+run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes. Two later clean-clone
+runs, with the same verdicts and figures (only documents, their scripts and comments had
+changed), took 13 min 21 s and 87.6 CPU-minutes at commit 20f75dd and 13 min 58 s and
+91.0 CPU-minutes (90.3 user, 0.7 system) at commit c6d4a72, both on 8 cores; the tables
+below are from the run at 06d158e.
 
 =========================  =========================================================
 part                       wall time in that run
