@@ -2,7 +2,7 @@ Run time
 ========
 
 The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
-``time`` around it. The last one, at commit 06d158e on 2026-12-23 (8 cores), ran both
+``time`` around it. The run at commit 06d158e on 2026-12-23 (8 cores) ran both
 configurations whole, each with its planted fault, and took 12 min 52 s of wall time and
 85.0 CPU-minutes (84.3 user, 0.7 system), against the 150 CPU-minute limit. The first cut's
 run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes. Two later clean-clone
