@@ -4,8 +4,9 @@ CORE := signoff/tripler_core.toml
 RUN := build/signoff/tripler
 GDS := build/gds/tripler_core.gds
 MERGED := build/extracted/tripler_core_merged.spice
+OSDI := build/osdi/tripler.osdi
 
-.PHONY: tripler test pytest layout extract signoff tables blocks readme plots layout-png crossings trim-record bit-delay clean
+.PHONY: tripler test pytest layout extract model signoff tables blocks readme plots layout-png crossings trim-record bit-delay sweeps datasheet clean
 
 # the tripler at the typical corner, code 8, 2.2 GHz, core extracted: its output spectrum
 tripler: extract
@@ -30,7 +31,14 @@ $(MERGED): $(GDS) layout/merge_fingers.py
 	signoff extract -D core_netlist= $(CORE) tripler_core
 	$(PYTHON) layout/merge_fingers.py
 
-signoff: extract
+# THE BEHAVIOURAL MODEL, compiled from source
+model: $(OSDI)
+
+$(OSDI): veriloga/tripler.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+signoff: extract model
 	@echo "pending:"; sed 's/^/  /' signoff/pending
 	signoff run $(CORE)
 	signoff run $(CONFIG)
@@ -63,6 +71,17 @@ bit-delay: extract
 
 trim-record: extract
 	$(PYTHON) doc/trim_record.py -j 4
+
+# outside CI: the model's power and code-by-frequency sweeps at every corner, and the trim
+# held from 27 C to -20 and 85 C on transistors; records in doc/sweeps and doc/img
+sweeps: extract model
+	$(PYTHON) doc/model_sweeps.py -j 3
+	$(PYTHON) doc/temperature_hold.py -j 3
+
+# the datasheet's tables and curves, from the last whole run and the sweeps' records
+datasheet:
+	$(PYTHON) doc/datasheet_records.py $(RUN)
+	$(PYTHON) doc/datasheet_plots.py
 
 clean:
 	rm -rf build spec

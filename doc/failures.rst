@@ -167,6 +167,45 @@ bit 0's, so half of the inner current at code 8 is early. Fix: reverted to a bas
 units. The trim stays centred above code 8 (see the trim record); matching the base's
 delay to the bits' is the next step.
 
+Model
+-----
+
+Figures in this section come from the model bench (``model``) at tt, core extracted, unless
+an entry names another corner; the open-loop errors are of the core's 3f current into the
+filter, fit against transistors over the characterisation run's windows.
+
+**Driver as a tanh and one lag.** V2 of the base driver crosses VDD/2 74 ps after V1 at tt,
++3 dBm, and at -5 dBm it swings only 0.8 V. A tanh of V1 through one lag left 0.30 of V2's
+half range rms. Cause: the gate delay and the output pole are two things; one lag after the
+tanh made the edges slow to buy the delay. Fix: a lag of V1 before the tanh (the gate delay,
+about 50 ps) and one after it (the output pole, about 20 ps): 0.19 rms over every condition,
+0.08 at the nominal one once weighted like the combiner.
+
+**A charge alone for the combiner's dynamics.** I(V1, V2, V_IOUT) + ddt(Q(V1, V2)) left 15 to
+16% of the current rms and up to 1.0 dB of 3f current at code 0 (+3 dBm), and 1.2 dB at +0
+dBm. Cause: the stacks' inner nodes hold a charge that depends on the way V2 last moved, and
+each trim bit's gates switch a few ps from the base's, so the current carried by V2's and
+V1's slopes is not the derivative of one charge. Fix: the two slopes carry their own
+polynomials (P and Q in the model); a charge is the case where they derive from one. 8 to 10%
+rms, and 0.15 dB or less of 3f current at +3 dBm.
+
+**Slopes across the windows' joins.** The first fit of the core's load on V1 left 77% of its
+current rms. Cause: the slopes were taken after the windows were cut out and joined, so
+each join carried a false step. Fix: slopes over the whole uniform grid, then the windows;
+10 to 12% rms.
+
+**A linear buffer.** With gm, output R-C and C4 fitted to the buffer's small-signal gain the
+model gave 0.04, 0.43 and 0.78 dB more third harmonic than the transistors at codes 0, 8 and
+15. Cause: the buffer's large-signal gain at 3f falls from 8.1 to 7.3 dB as the code raises
+BIN's swing (the fundamental at BIN takes part), where the small-signal gain is 8.5 dB.
+Fix: the transconductance limits, i_max * tanh(gm * v / i_max), fitted in the time domain
+from BIN and RFOUT in the characterisation run: -0.36, -0.37 and -0.29 dB.
+
+**IOUT's conductance changing with V2.** A conductance g_out + g_out_s * s went negative at
+ss_cold (0.37 mS less 0.5 mS), which the fit refuses. Cause: IOUT's voltage follows the
+core's own current through the filter, so a term in s * vo trades against the static surface.
+Fix: one conductance and one capacitance at IOUT, which the injected test tones pin down.
+
 Benches
 -------
 
