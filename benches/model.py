@@ -47,6 +47,8 @@ def main():
     start = cpu_of_self()
     cards, report = fit_cards(data, vdd)
     cpu_fit = cpu_of_self() - start
+    # the corner's cards, one a code, for a designer's own decks
+    (folder / "tripler_cards.spice").write_text("".join(cards.values()))
     for name, value in report.items():
         print(f"{name} = {value:.4g}")
 

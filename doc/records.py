@@ -1,6 +1,7 @@
 """What the generated records share: a run's printed figures, reST tables and the marker
 blocks that the scripts renew in place."""
 
+import datetime
 import re
 import sys
 
@@ -28,3 +29,12 @@ def between(text, begin, end, block, where):
         sys.exit(f"{where}: no '{begin}' and '{end}' markers")
     head, rest = text.split(begin, 1)
     return f"{head}{begin}\n{block}\n{end}{rest.split(end, 1)[1]}"
+
+
+def run_days(logs):
+    """'on DAY' or 'from DAY to DAY' of the logs' last changes."""
+    stamps = [log.stat().st_mtime for log in logs]
+    if not stamps:
+        return "on no recorded day"
+    first, last = (datetime.date.fromtimestamp(stamp).isoformat() for stamp in (min(stamps), max(stamps)))
+    return f"on {first}" if first == last else f"from {first} to {last}"

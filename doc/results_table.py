@@ -1,4 +1,4 @@
-"""Writes README.md's results table and per-corner signal budget from a whole run's folder."""
+"""Writes README.md's results table, per-corner signal budget and model agreement from a whole run's folder."""
 
 import datetime
 import math
@@ -28,6 +28,19 @@ def budget(spec):
     return "\n".join(lines)
 
 
+def agreement(spec):
+    """The model bench at each corner: the model's and the transistors' H3 per code, and the CPU of each side."""
+    lines = ["| corner | code 0: model, transistors (dBm) | code 8 | code 15 | worst difference (dB) | "
+             "CPU: blocks, fit, model, transistors (s) |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        values = figures(spec / "model" / corner / "command.log")
+        codes = [f"{values[f'h3_model_c{code}_dbm']:.2f}, {values[f'h3_transistor_c{code}_dbm']:.2f}" for code in (0, 8, 15)]
+        cpu = ", ".join(f"{values[f'cpu_{part}_s']:.1f}" for part in ("blocks", "fit", "model", "transistors"))
+        lines.append(f"| {corner} | {' | '.join(codes)} | {values['h3_err_db']:.2f} | {cpu} |")
+    return "\n".join(lines)
+
+
 def main(run, readme_path):
     spec = Path(run) / "spec"
     table = (spec / "table.md").read_text().strip()
@@ -43,6 +56,8 @@ def main(run, readme_path):
     text = replace(readme.read_text(), "results", f"{source}\n\n{table}")
     text = replace(text, "budget", f"{source} Columns 2 to 5 are at the picked code, the last two "
                                    f"the least of 1.9, 2.2 and 2.4 GHz input (bench main).\n\n{budget(spec)}")
+    text = replace(text, "model", f"{source} Third harmonic at RFOUT, 2.2 GHz, +3 dBm, bench model: the "
+                                  f"model fitted at the corner in the same run, against the whole tripler.\n\n{agreement(spec)}")
     readme.write_text(text)
 
 

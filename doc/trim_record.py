@@ -1,14 +1,13 @@
 """Runs the trim bench on the mismatch samples at tt and at two crossings, and writes doc/trim_record.rst."""
 
 import argparse
-import datetime
 import re
 import shlex
 import subprocess
 import sys
 from pathlib import Path
 
-from records import between, figures, table
+from records import between, figures, run_days, table
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "trim_record.rst"
@@ -81,12 +80,8 @@ def render(cases, commands, days):
     return "\n\n".join(parts), len(failures)
 
 
-def run_days(folders):
-    stamps = [path.stat().st_mtime for folder in folders for path in folder.glob("*/command.log*")]
-    if not stamps:
-        return "on no recorded day"
-    first, last = (datetime.date.fromtimestamp(stamp).isoformat() for stamp in (min(stamps), max(stamps)))
-    return f"on {first}" if first == last else f"from {first} to {last}"
+def log_days(folders):
+    return run_days([log for folder in folders for log in folder.glob("*/command.log*")])
 
 
 def write(document, block):
@@ -133,7 +128,7 @@ def main():
     written = ROOT / args.out / "trim_record.txt"
     lines = [written.read_text().strip() if written.exists() else script]
     lines += [record.read_text().split("\n", 1)[0] for record in records]
-    block, failed = render(cases, lines, run_days([samples_spec, crossings_spec]))
+    block, failed = render(cases, lines, log_days([samples_spec, crossings_spec]))
     write(DOCUMENT, block)
     print(f"wrote {DOCUMENT.relative_to(ROOT)}: {len(cases) - failed} of {len(cases)} runs gave a sweep")
     if failed:
