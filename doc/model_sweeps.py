@@ -30,11 +30,18 @@ FILES = {"power.csv": ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm"
          "code_frequency.csv": ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]}
 
 
+# What the sweeps' figures follow: a change elsewhere (a document) leaves them as they were
+SOURCES = ("tripler", "veriloga", "netlist", "models", "layout", "benches/model_sweeps.py", "signoff/tripler.toml",
+           "doc/model_sweeps.py")
+
+
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return f"the working tree over commit {head}" if dirty else f"commit {head}"
+    """The commit the run stands on, with any uncommitted change to the sources that it follows."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout
+    words = f"commit {git('rev-parse', '--short', 'HEAD').strip()}"
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES).splitlines()]
+    return f"{words} with uncommitted changes to {', '.join(changed)}" if changed else words
 
 
 def corner_result(folder):
