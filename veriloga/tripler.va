@@ -12,14 +12,14 @@
 //           feedback from V2);
 //   drivers V1 through a lag (the gate delay), an inverting tanh, and a lag (the output
 //           pole): V2 on +-1 about VDD/2;
-//   core    I(V1, V2, V_IOUT) plus its capacitive currents, from the fit of the core's
-//           current into the filter;
+//   core    I(V1, V2) plus the currents carried by V1's and V2's slopes, less IOUT's own
+//           conductance and capacitance: I(V1, V2, V_IOUT) and its capacitive currents,
+//           from the fit of the core's current into the filter;
 //   filter  its own C2, L with its loss R, C3 and the plates' capacitance;
 //   buffer  input C and G, a transconductance that limits at i_max, output R-C, and C4
 //           to RFOUT.
 
 `include "disciplines.vams"
-`include "constants.vams"
 
 module tripler(rfin, rfout, vss);
     inout rfin, rfout, vss;
