@@ -6,7 +6,7 @@ GDS := build/gds/tripler_core.gds
 MERGED := build/extracted/tripler_core_merged.spice
 OSDI := build/osdi/tripler.osdi
 
-.PHONY: tripler test pytest layout extract model signoff tables blocks readme plots layout-png crossings trim-record bit-delay sweeps datasheet clean
+.PHONY: tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record bit-delay sweeps datasheet clean
 
 # the tripler at the typical corner, code 8, 2.2 GHz, core extracted: its output spectrum
 tripler: extract
@@ -55,9 +55,6 @@ blocks: extract
 # README results table, from the last whole run
 readme:
 	$(PYTHON) doc/results_table.py $(RUN) README.md
-
-plots:
-	$(PYTHON) doc/plots.py $(RUN)
 
 layout-png: $(GDS)
 	$(PYTHON) layout/tripler_core.py --png doc/img/tripler_core_layout.png

@@ -24,7 +24,7 @@ for the first cut, on the schematic.
      - serious
      - Two decap shares of 80 pF each (161 pF), 3 ohm in series with part of it; one share
        sits at R1's VDD end.
-     - ``decap_impedance`` prints max |Z_VDD| from 1.9 to 4.8 GHz (0.71 to 0.84 ohm over the
+     - ``decap_impedance`` prints max ``|Z_VDD|`` from 1.9 to 4.8 GHz (0.71 to 0.84 ohm over the
        five corners). ``main`` prints ``vdd_ripple_f_mv`` and ``vdd_ripple_2f_mv`` at every
        corner and sample; the fundamental rows judge the effect.
    * - R2
@@ -34,8 +34,10 @@ for the first cut, on the schematic.
      - C1 is 21.6 pF drawn with its plate parasitic on the RFIN side, and the V1 load is
        kept near 0.3 pF.
      - Rows ``input_return_loss`` and ``input_return_loss_driven`` at every corner.
-       The last whole run gives 10.6 dB at ff_cold and sf_hot and 12.1 dB at tt, under the
-       12 dB budget at three corners; the core's V1 load is 0.36 pF at code 8.
+       The whole run at 71ab446, core extracted, gives 12.76 dB small-signal and 12.85 dB
+       driven at sf_hot, the least of the five corners. The first cut's run, on the
+       schematic, gave 10.6 dB at ff_cold and sf_hot, with 0.36 pF of core load on V1 at
+       code 8.
    * - R3
      - sg13_lv has 0.04 V (n) and 0.02 V (p) of overdrive at VDD/2 at ss_cold, so a gate
        biased at VDD/2 loses its current.
@@ -74,8 +76,15 @@ for the first cut, on the schematic.
      - A static I(V1, V2) model averages away 0.4 mA of capacitive current at 3f, about
        2.3 dB of H3 error.
      - serious
-     - The model takes I(V1, V2, V_IOUT) + ddt(Q) per code.
-     - Not yet covered: the model is not built. Row ``model_agreement`` is pending.
+     - The model (veriloga/tripler.va) takes the core's current into IOUT as I(V1, V2) plus
+       the currents carried by V1's and V2's slopes, less IOUT's own conductance and
+       capacitance, one card a code, fitted with IOUT loaded by the real filter and buffer.
+       The slope terms generalise ddt(Q): a charge alone left up to 1.0 dB of 3f current
+       (failure notes, Model).
+     - Row ``model_agreement`` at every corner: 0.27 to 0.55 dB (ff_cold the worst) in the
+       whole run at 71ab446, the model fitted at each corner from block runs in that run,
+       core extracted. ``tests/test_model_fit.py`` recovers a known combiner, driver, filter
+       and input block, and refuses garbled or missing block results.
    * - R8
      - 40 mV times 8 dB is -10 dBm, not -9, and V1 moves -1.6 dB at ff_cold, so the corner
        margin did not follow.

@@ -2,14 +2,19 @@ Run time
 ========
 
 The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
-``time`` around it. The run at commit 06d158e on 2026-12-23 (8 cores) ran both
-configurations whole, each with its planted fault, and took 12 min 52 s of wall time and
-85.0 CPU-minutes (84.3 user, 0.7 system), against the 150 CPU-minute limit. The first cut's
-run, on the schematic at 3eaaa45, took 10 min 33 s and 68 CPU-minutes. Two later clean-clone
-runs, with the same verdicts and figures (only documents, their scripts and comments had
-changed), took 13 min 21 s and 87.6 CPU-minutes at commit 20f75dd and 13 min 58 s and
-91.0 CPU-minutes (90.3 user, 0.7 system) at commit c6d4a72, both on 8 cores; the tables
-below are from the run at 06d158e.
+``time`` around it. The run at commit 71ab446 on 2026-12-23 (8 cores) ran both
+configurations whole, with their three planted faults (one in the core's configuration, two
+in the tripler's), and took 16 min 12 s of wall time and 101.9 CPU-minutes (101.1 user,
+0.8 system), against the 150 CPU-minute limit.
+
+The run at commit 2761daf, the first with the model bench and its planted fault, ran
+alongside ``make sweeps`` on three of the 8 cores and took 24 min 26 s of wall time and
+111.8 CPU-minutes (110.9 user, 0.9 system). Before the model, the run at commit 06d158e on
+2026-12-23 (8 cores) took 12 min 52 s of wall time and 85.0 CPU-minutes (84.3 user, 0.7
+system); the first cut's run, on the schematic at 3eaaa45, took 10 min 33 s and 68
+CPU-minutes; the runs at 20f75dd and c6d4a72 took 13 min 21 s and 87.6 CPU-minutes and
+13 min 58 s and 91.0 CPU-minutes. The parts below are from the run at 06d158e, except the
+model bench's.
 
 =========================  =========================================================
 part                       wall time in that run
@@ -19,11 +24,14 @@ layout and extraction      under 10 s (``make extract``: draw, Magic's netlist, 
 tripler_core.toml          DRC 7 s, LVS 1 s, extraction 1 s, ``function`` 21 s, the
                            crossed-gates fault 2 s
 tripler.toml               spec 722 s (every row, five corners, the slow-hot case and
-                           10 mismatch samples), the termination fault 20 s
+                           10 mismatch samples), the termination fault 20 s; since
+                           2761daf also the model bench and the buffer-bias fault
+                           (at 71ab446: the model bench 88 to 144 s a corner, the
+                           faults 171 s side by side)
 =========================  =========================================================
 
-On a machine of 2 cores the same 85 CPU-minutes take about 43 minutes of wall time, inside
-CI's 120 minutes.
+On a machine of 2 cores the 101.9 CPU-minutes of the run at 71ab446 take about 51 minutes
+of wall time, inside CI's 120 minutes.
 
 Extracted core
 --------------
@@ -54,7 +62,20 @@ trim       134 ns of trim, then 16 codes of 25 ns plus 16        337 s        34
 pm         134 ns of trim, 75 ns of phase modulation, .noise     101 s
 startup    150 ns                                                71 s
 stability  two .ac sweeps                                        under 1 s
+model      83 ns of characterisation (3 codes, 7 LO              103 s        144 s (ss_cold)
+           conditions), small-signal sweeps, the fit, 27 ns
+           of the model, 66 ns of the tripler at codes 0, 8, 15
 =========  ====================================================  ===========  ================
 
 The main bench also runs 10 mismatch samples at tt. The trim bench is the longest run and
 sets the wall time of the corners, which signoff runs side by side.
+
+Records outside CI
+------------------
+
+``make sweeps`` ran once at commit 2761daf with three simulations at a time: 28 min 46 s of
+wall time and 74.2 CPU-minutes (73.8 user, 0.4 system), of which the trim held over
+temperature took 14.9 min and 36.8 CPU-minutes and the model sweeps the rest. Each corner of
+the model sweeps fits 16 codes from 356 ns of characterisation and runs the procedure on
+the transistors; its 16 power points and 240 code-frequency points on the model take about
+13 CPU-s, against about 340 CPU-s of transistors at that corner.
