@@ -5,7 +5,10 @@ The run time is measured in every whole run that ``.ci/run`` makes on a clean cl
 ``time`` around it. The run at commit 71ab446 on 2026-12-23 (8 cores) ran both
 configurations whole, with their three planted faults (one in the core's configuration, two
 in the tripler's), and took 16 min 12 s of wall time and 101.9 CPU-minutes (101.1 user,
-0.8 system), against the 150 CPU-minute limit.
+0.8 system), against the 150 CPU-minute limit. The run at commit 61a0635, which changed only
+documents and dropped an unused make target, gave the same verdicts and the same table of
+figures in 19 min 6 s and 118.9 CPU-minutes (118.0 user, 0.9 system), with no other
+simulation of the project running; the same benches took 17% more CPU than at 71ab446.
 
 The run at commit 2761daf, the first with the model bench and its planted fault, ran
 alongside ``make sweeps`` on three of the 8 cores and took 24 min 26 s of wall time and
@@ -30,8 +33,8 @@ tripler.toml               spec 722 s (every row, five corners, the slow-hot cas
                            faults 171 s side by side)
 =========================  =========================================================
 
-On a machine of 2 cores the 101.9 CPU-minutes of the run at 71ab446 take about 51 minutes
-of wall time, inside CI's 120 minutes.
+On a machine of 2 cores the 101.9 and 118.9 CPU-minutes of the runs at 71ab446 and 61a0635
+take about 51 and 60 minutes of wall time, inside CI's 120 minutes.
 
 Extracted core
 --------------
@@ -75,7 +78,9 @@ Records outside CI
 
 ``make sweeps`` ran once at commit 2761daf with three simulations at a time: 28 min 46 s of
 wall time and 74.2 CPU-minutes (73.8 user, 0.4 system), of which the trim held over
-temperature took 14.9 min and 36.8 CPU-minutes and the model sweeps the rest. Each corner of
+temperature took 14.9 min and 36.8 CPU-minutes and the model sweeps the rest. The model
+sweeps ran once more, alone and on a clean tree at commit 67654a2, for the committed
+records: 12 min 38 s and 35.3 CPU-minutes (35.0 user, 0.3 system). Each corner of
 the model sweeps fits 16 codes from 356 ns of characterisation and runs the procedure on
 the transistors; its 16 power points and 240 code-frequency points on the model take about
 13 CPU-s, against about 340 CPU-s of transistors at that corner.
