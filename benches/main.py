@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from tripler.capture import CAPTURE, bench_main, run_ngspice, write_deck
+from tripler.capture import CAPTURE, bench_main, run_code, run_ngspice, write_deck
 from tripler.harmonics import extract, read_wrdata
 from tripler.measure import phasors, return_loss_db, skew_deg
 from tripler.trim import trim_on_ngspice
@@ -38,16 +38,7 @@ def nominal_header(folder):
 
 def long_capture(folder, code, f0):
     """Waveforms of SAVES over 16 periods after 25 ns of settling."""
-    stop = SETTLE + PERIODS / f0 + TAIL
-    deck = folder / f"long_{f0 / 1e9:.1f}.sp"
-    write_deck(deck, stop, code, f0, saves=SAVES)
-    run_ngspice(deck, deck.with_suffix(".log"), outputs=[CAPTURE])
-    columns = 2 * len(SAVES)
-    waves = {}
-    for index, name in enumerate(SAVES):
-        t, v = read_wrdata(folder / CAPTURE, columns, 2 * index + 1)
-        waves[name] = v
-    return t, waves
+    return run_code(folder / f"long_{f0 / 1e9:.1f}.sp", SETTLE + PERIODS / f0 + TAIL, code, f0, saves=SAVES)
 
 
 def small_signal_return_loss(folder, code, name="s11"):

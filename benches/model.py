@@ -16,7 +16,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")     # one thread, like each ngspice run
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import bench_main, ngspice_capture
+from tripler.capture import bench_main, children_cpu_seconds, ngspice_capture
 from tripler.harmonics import extract
 from tripler.model import characterise, fit_cards, run_model
 from tripler.trim import schedule
@@ -25,11 +25,6 @@ F0 = 2.2e9
 PIN_DBM = 3.0
 CODES = (0, 8, 15)
 PERIODS = 16
-
-
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_of_self():
@@ -41,9 +36,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    start = cpu_of_children()
+    start = children_cpu_seconds()
     data = characterise(folder, CODES)
-    cpu_blocks = cpu_of_children() - start
+    cpu_blocks = children_cpu_seconds() - start
     start = cpu_of_self()
     cards, report = fit_cards(data, vdd)
     cpu_fit = cpu_of_self() - start
@@ -52,14 +47,14 @@ def main():
     for name, value in report.items():
         print(f"{name} = {value:.4g}")
 
-    start = cpu_of_children()
+    start = children_cpu_seconds()
     model = run_model(folder, cards, [(f"c{code}", f"tripler_c{code}", F0, PIN_DBM) for code in CODES])
-    cpu_model = cpu_of_children() - start
+    cpu_model = children_cpu_seconds() - start
 
-    start = cpu_of_children()
+    start = children_cpu_seconds()
     windows, stop = schedule(F0, settle_first=20e-9, hold=8e-9, periods=PERIODS, codes=CODES)
     captures = ngspice_capture(windows, stop, F0, PIN_DBM, workdir=folder, first_code=8)
-    cpu_transistors = cpu_of_children() - start
+    cpu_transistors = children_cpu_seconds() - start
 
     errors = []
     for code, _, t_start, _ in windows:

@@ -9,15 +9,14 @@ of doc/sweeps; prints the pick and the model's worst figures.
 
 import csv
 import os
-import resource
 import sys
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")     # one thread, like each ngspice run
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, bench_main, run_ngspice, write_deck
-from tripler.harmonics import extract, read_wrdata
+from tripler.capture import bench_main, children_cpu_seconds, run_code
+from tripler.harmonics import extract
 from tripler.model import characterise, fit_cards, run_model
 from tripler.trim import CODES, trim_on_ngspice
 
@@ -33,19 +32,10 @@ POWER_COLUMNS = ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm", "h3_
 CODE_FREQUENCY_COLUMNS = ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
 
 
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def transistor_point(folder, code, pin_dbm):
     """The whole tripler at one code and power, 2.2 GHz: its output spectrum over 16 periods."""
-    deck = folder / f"transistor_{pin_dbm:+g}.sp"
-    stop = SETTLE + PERIODS / F0
-    write_deck(deck, stop, code, F0, pin_dbm)
-    run_ngspice(deck, folder / f"transistor_{pin_dbm:+g}.log", outputs=[CAPTURE])
-    t, v = read_wrdata(folder / CAPTURE)
-    return extract(t, v, F0, SETTLE, PERIODS)
+    t, waves = run_code(folder / f"transistor_{pin_dbm:+g}.sp", SETTLE + PERIODS / F0, code, F0, pin_dbm)
+    return extract(t, waves["v(RFOUT)"], F0, SETTLE, PERIODS)
 
 
 def write(path, columns, rows):
@@ -60,15 +50,15 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    start = cpu_of_children()
+    start = children_cpu_seconds()
     cards, report = fit_cards(characterise(folder, CODES), vdd)
     for name, value in report.items():
         print(f"{name} = {value:.4g}")
     picked = trim_on_ngspice(F0, workdir=folder).code
     print(f"code = {picked}")
-    cpu_transistors = cpu_of_children() - start
+    cpu_transistors = children_cpu_seconds() - start
 
-    start = cpu_of_children()
+    start = children_cpu_seconds()
     power = run_model(folder, cards, [(f"p{k}", f"tripler_c{picked}", F0, pin) for k, pin in enumerate(POWERS)],
                       name="model_power")
     # one run a frequency, all 16 codes side by side
@@ -77,7 +67,7 @@ def main():
     for k, f0 in enumerate(FREQUENCIES):
         band.update(run_model(folder, cards, [(f"c{code}_f{grid.index((code, f0))}", f"tripler_c{code}", f0, PIN_DBM)
                                               for code in CODES], name=f"model_band_{k}"))
-    cpu_model = cpu_of_children() - start
+    cpu_model = children_cpu_seconds() - start
 
     rows = []
     for k, pin in enumerate(POWERS):
@@ -85,14 +75,14 @@ def main():
         rows.append([corner, pin, picked, "model", *(f"{spectrum.dbm(h):.3f}" for h in (1, 2, 3)),
                      f"{spectrum.fund_sup_db:.3f}", "ok"])
     if corner == "tt":
-        start = cpu_of_children()
+        start = children_cpu_seconds()
         for pin in TRANSISTOR_POWERS:
             spectrum = transistor_point(folder, picked, pin)
             model = power[f"p{POWERS.index(int(pin))}"]
             rows.append([corner, f"{pin:g}", picked, "transistor", *(f"{spectrum.dbm(h):.3f}" for h in (1, 2, 3)),
                          f"{spectrum.fund_sup_db:.3f}", "ok"])
             print(f"h3_err_{pin:+g}dbm_db = {model.dbm(3) - spectrum.dbm(3):.3f}")
-        cpu_transistors += cpu_of_children() - start
+        cpu_transistors += children_cpu_seconds() - start
     write(folder / "power.csv", POWER_COLUMNS, rows)
 
     rows = []

@@ -16,8 +16,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, bench_main, ngspice_capture, run_ngspice, write_deck
-from tripler.harmonics import extract, read_wrdata
+from tripler.capture import bench_main, ngspice_capture, run_code
+from tripler.harmonics import extract
 from tripler.trim import CODES, schedule, trim_on_ngspice
 
 F0 = 2.2e9
@@ -65,11 +65,8 @@ def environment(name):
 def held_alone(folder, header, code):
     """The held code from the operating point: its spectrum over 16 periods after 25 ns."""
     folder.mkdir(exist_ok=True)
-    deck = folder / "held.sp"
-    write_deck(deck, SETTLE + PERIODS / F0 + TAIL, code, F0, header=header)
-    run_ngspice(deck, deck.with_suffix(".log"), outputs=[CAPTURE])
-    t, v = read_wrdata(folder / CAPTURE)
-    return extract(t, v, F0, SETTLE, PERIODS)
+    t, waves = run_code(folder / "held.sp", SETTLE + PERIODS / F0 + TAIL, code, F0, header=header)
+    return extract(t, waves["v(RFOUT)"], F0, SETTLE, PERIODS)
 
 
 def stepped(folder, header):

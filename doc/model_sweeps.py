@@ -18,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from records import between, table
+from records import between, commit_words, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
@@ -33,15 +33,6 @@ FILES = {"power.csv": ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm"
 # What the sweeps' figures follow: a change elsewhere (a document) leaves them as they were
 SOURCES = ("tripler", "veriloga", "netlist", "models", "layout", "benches/model_sweeps.py", "signoff/tripler.toml",
            "doc/model_sweeps.py")
-
-
-def commit():
-    """The commit the run stands on, with any uncommitted change to the sources that it follows."""
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout
-    words = f"commit {git('rev-parse', '--short', 'HEAD').strip()}"
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES).splitlines()]
-    return f"{words} with uncommitted changes to {', '.join(changed)}" if changed else words
 
 
 def corner_result(folder):
@@ -164,7 +155,7 @@ def main():
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if not (ROOT / args.out / "spec").is_dir():
             sys.exit(f"signoff sim ran nothing (exit {result.returncode}):\n{result.stdout}{result.stderr}")
-        stamp.write_text(f"{shlex.join(command)}\n{datetime.date.today().isoformat()}\n{commit()}\n"
+        stamp.write_text(f"{shlex.join(command)}\n{datetime.date.today().isoformat()}\ncommit {commit_words(ROOT, SOURCES)}\n"
                          f"exit {result.returncode}\n{result.stdout}{result.stderr}")
     if not stamp.exists():
         sys.exit(f"no earlier run: {stamp}")

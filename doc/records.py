@@ -3,6 +3,7 @@ blocks that the scripts renew in place."""
 
 import datetime
 import re
+import subprocess
 import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -38,3 +39,15 @@ def run_days(logs):
         return "on no recorded day"
     first, last = (datetime.date.fromtimestamp(stamp).isoformat() for stamp in (min(stamps), max(stamps)))
     return f"on {first}" if first == last else f"from {first} to {last}"
+
+
+def commit_words(root, sources):
+    """'HASH', or 'HASH with uncommitted changes to ...' where a source that a record follows differs from it."""
+    def git(*args):
+        result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
+        if result.returncode:
+            sys.exit(f"git {' '.join(args)} failed: {result.stderr.strip()}")
+        return result.stdout
+    words = git("rev-parse", "--short", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--", *sources).splitlines() if line.strip()]
+    return f"{words} with uncommitted changes to {', '.join(changed)}" if changed else words

@@ -14,7 +14,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from records import between, figures, run_days, table
+from records import between, commit_words, figures, run_days, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tripler.toml"
@@ -199,21 +199,6 @@ def write_document(document, block):
     document.write_text(between(text, BEGIN, END, f"\n{block}\n", document))
 
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode:
-        sys.exit(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
-def commit_words():
-    words = git("rev-parse", "--short", "HEAD").strip()
-    changed = [line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines() if line.strip()]
-    if changed:
-        words += f" with uncommitted changes to {', '.join(changed)}"
-    return words
-
-
 def log_days(folders):
     return run_days([log for folder in folders for log in folder.glob("command.log")])
 
@@ -246,7 +231,7 @@ def main():
         script = shlex.join(["python3", "doc/temperature_hold.py", "--out", args.out, "-j", str(args.j)])
         command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(names), "--at", f"temp={PICK_C}",
                    "--out", args.out, "-j", str(args.j)]
-        commit = commit_words()
+        commit = commit_words(ROOT, SOURCES)
         before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         wall = time.monotonic() - start

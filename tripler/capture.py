@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,8 @@ from .harmonics import CaptureError, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 EDGE = 20e-12               # trim pin edges
 CAPTURE = "capture.txt"
+# The supply fixture of every bench: {vdd} through 1 nH in series with 0.5 ohm
+SUPPLY = ("* SUPPLY", "Vdd vsup 0 {vdd}", "Lsup vsup vddl 1n", "Rsup vddl VDD 0.5")
 FAILURE = re.compile(r"error|doAnalyses|timestep too small", re.IGNORECASE)
 
 
@@ -70,10 +73,7 @@ def write_deck(path, stop, code_schedule, f0, pin_dbm=3.0, extra_lines=(), saves
                 top or ROOT / "netlist" / "tripler.spice"]
     lines = [f"* tripler in its fixture, {f0:.6g} Hz, {pin_dbm:g} dBm available",
              *(f".include {include}" for include in includes),
-             "* SUPPLY",
-             "Vdd vsup 0 {vdd}",
-             "Lsup vsup vddl 1n",
-             "Rsup vddl VDD 0.5",
+             *SUPPLY,
              "* SOURCE AND LOAD",
              f"Vin src 0 {source or f'SIN(0 {source_amplitude(pin_dbm):.6g} {f0:.12g})'} AC 1",
              "Rsrc src RFIN 50",
@@ -112,6 +112,23 @@ def run_ngspice(deck, log, outputs=()):
             problems.append(f"no output {name}")
     if problems:
         raise SimulationError(f"{deck.name} failed ({log}): " + "; ".join(problems[:5]))
+
+
+def run_code(deck, stop, code, f0, pin_dbm=3.0, saves=("v(RFOUT)",), header=None):
+    """One run of the tripler at one code from its operating point: {save: v} and the time."""
+    deck = Path(deck)
+    write_deck(deck, stop, code, f0, pin_dbm, saves=saves, header=header)
+    run_ngspice(deck, deck.with_suffix(".log"), outputs=[CAPTURE])
+    waves = {}
+    for index, name in enumerate(saves):
+        t, waves[name] = read_wrdata(deck.parent / CAPTURE, 2 * len(saves), 2 * index + 1)
+    return t, waves
+
+
+def children_cpu_seconds():
+    """CPU seconds, user and system, of the finished child processes (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, header=None):

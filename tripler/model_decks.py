@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .capture import _environment, source_amplitude, trim_sources
+from .capture import SUPPLY, _environment, source_amplitude, trim_sources
 
 EDGE = 20e-12               # amplitude and code steps
 
@@ -70,10 +70,7 @@ def characterisation_deck(path, codes, conditions, warmup=20e-9, dwell=3e-9, inj
     tones = " + ".join(f"{a:.6g}*sin({2 * math.pi * f:.12g}*time)" for a, f in injection)
     lines = ["* tripler blocks as transistors, probed for the model's fit",
              *_includes(header, netlist),
-             "* SUPPLY",
-             "Vdd vsup 0 {vdd}",
-             "Lsup vsup vddl 1n",
-             "Rsup vddl VDD 0.5",
+             *SUPPLY,
              "* STEPPED LO FROM 50 OHM",
              f"Bsrc src 0 V = pwl(time, {_pwl(times, amplitudes)}) * sin(pwl(time, {_pwl(times, phases)}))",
              "Rsrc src RFIN 50",
