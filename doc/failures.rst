@@ -58,9 +58,25 @@ budgets stay open and the whole chain is judged by ``h3_out``.
 
 **Trimmed suppression under the stretch row.** The stretch row asks 14 dB after trim at tt.
 The first cut gave 13.8 dB on the schematic at code 8, the best of the 16 codes (clean-clone
-run at 3eaaa45). With the core extracted it gives 12.5 dB, the least of the three input
-frequencies, at code 12, the code the procedure picked (clean-clone runs at 06d158e and
-20f75dd). No design attempt has been aimed at it yet; it gates nothing.
+run at 3eaaa45). With the core extracted it gives 12.48 dB, the least of the three input
+frequencies, at 2.4 GHz and code 12, the code the procedure picked (clean-clone runs at
+06d158e to 71ab446). Cause: the T section passes the fundamental best at the band's top.
+Three attempts, each in the filter alone, run with ``main`` at tt, fs_hot and sf_hot with
+the core extracted (runs on copies of commit 756f5e4, not kept); each moves the cut and
+the band's low end together:
+
+- C3 at 1.0 pF in place of 1.26 pF: 13.84 dB at tt; the least suppression at fs_hot rose
+  from 10.93 to 12.09 dB, and H3 at sf_hot, 1.9 GHz, fell from -7.86 to -8.86 dBm.
+- C2 at 1.8 pF in place of 2.17 pF: 12.54 dB at tt and 11.01 dB at fs_hot; almost nothing.
+- L at 1.05 nH in place of 1.2 nH: 14.89 dB at tt (the row met, code 8 picked), 13.40 dB at
+  fs_hot, but H3 at 1.9 GHz fell by 2 to 3 dB: -6.0 dBm at tt and -9.91 dBm at sf_hot,
+  2.1 dB over the -12 dBm row where the design has 4.1 dB, and under the -9 dBm margin
+  that the extracted core meets now.
+
+Not kept: the row is a stretch row and gates nothing, while the inductor that meets it
+halves the margin of the binding third-harmonic row at the band's low end; the crossings
+(ss_wcs_hot gave -8.71 dBm at 2.2 GHz) were not run with it. An inductor between 1.05 and
+1.2 nH would share the two margins, and needs the corners and crossings run again.
 
 **Filter ratios under budget.** The filter's impedance from IOUT at 3f over that at f, and
 at 3f over that at 2f, is 9.7 to 12.3 dB and -3.3 to -0.2 dB against 16 and 2 dB
@@ -170,9 +186,11 @@ delay to the bits' is the next step.
 Model
 -----
 
-Figures in this section come from the model bench (``model``) at tt, core extracted, unless
-an entry names another corner; the open-loop errors are of the core's 3f current into the
-filter, fit against transistors over the characterisation run's windows.
+Figures in this section come from development runs of the model bench (``model``) on the
+working tree while the model was written, at tt with the core extracted unless an entry
+names another corner; those runs are not kept. The open-loop errors are of the core's 3f
+current into the filter, the fit against the transistors over the characterisation run's
+windows; the others compare the model with the whole tripler.
 
 **Driver as a tanh and one lag.** V2 of the base driver crosses VDD/2 74 ps after V1 at tt,
 +3 dBm, and at -5 dBm it swings only 0.8 V. A tanh of V1 through one lag left 0.30 of V2's
