@@ -9,6 +9,11 @@ in the tripler's), and took 16 min 12 s of wall time and 101.9 CPU-minutes (101.
 documents and dropped an unused make target, gave the same verdicts and the same table of
 figures in 19 min 6 s and 118.9 CPU-minutes (118.0 user, 0.9 system), with no other
 simulation of the project running; the same benches took 17% more CPU than at 71ab446.
+The run at commit 07f2208, after the benches' single-code runs were shared and the stretch
+row's attempts recorded, again gave the same verdicts and table in 20 min 58 s and 133.7
+CPU-minutes (132.7 user, 1.0 system), with nothing else of the project running. Three runs
+of the same work have thus taken 101.9, 118.9 and 133.7 CPU-minutes on this machine; all
+are inside 150, but the spread leaves about 16 CPU-minutes of headroom at its top.
 
 The run at commit 2761daf, the first with the model bench and its planted fault, ran
 alongside ``make sweeps`` on three of the 8 cores and took 24 min 26 s of wall time and
@@ -33,8 +38,8 @@ tripler.toml               spec 722 s (every row, five corners, the slow-hot cas
                            faults 171 s side by side)
 =========================  =========================================================
 
-On a machine of 2 cores the 101.9 and 118.9 CPU-minutes of the runs at 71ab446 and 61a0635
-take about 51 and 60 minutes of wall time, inside CI's 120 minutes.
+On a machine of 2 cores the 101.9 to 133.7 CPU-minutes of the runs at 71ab446 to 07f2208
+take about 51 to 67 minutes of wall time, inside CI's 120 minutes.
 
 Extracted core
 --------------
