@@ -6,13 +6,19 @@ GDS := build/gds/tripler_core.gds
 MERGED := build/extracted/tripler_core_merged.spice
 OSDI := build/osdi/tripler.osdi
 
-.PHONY: tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record bit-delay sweeps datasheet clean
+.PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record bit-delay sweeps datasheet clean
+
+# the packages the project imports, from requirements.txt
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # the tripler at the typical corner, code 8, 2.2 GHz, core extracted: its output spectrum
-tripler: extract
+tripler: deps
+	$(MAKE) extract
 	signoff sim $(CONFIG) function --corner tt
 
-test: pytest signoff
+test: deps
+	$(MAKE) pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 """Main bench: trim, then long captures at 1.9, 2.2 and 2.4 GHz at the picked code, and S11.
 
-Both return losses are also given at codes 0 and 15, the ends of V1's load.
+Both return losses are also given at codes 0 and 15, the ends of V1's load, and the band's
+least fundamental suppression at code 8, before trim.
 """
 
 import os
@@ -11,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from tripler.capture import CAPTURE, bench_main, run_code, run_ngspice, write_deck
+from tripler.capture import CAPTURE, COMBINER, bench_main, run_code, run_ngspice, write_deck
 from tripler.harmonics import extract, read_wrdata
-from tripler.measure import phasors, return_loss_db, skew_deg
+from tripler.measure import combiner_cut_db, phasors, return_loss_db, skew_deg
 from tripler.trim import trim_on_ngspice
 
 FREQUENCIES = (1.9e9, 2.2e9, 2.4e9)
@@ -22,6 +23,7 @@ PERIODS = 16
 TAIL = 20e-12
 END_CODES = (0, 15)
 END_PERIODS = 4
+UNTRIMMED = 8
 SAVES = ("v(RFOUT)", "v(RFIN)", "v(src)", "v(VDD)", "i(Vdd)", "v(xdut.iout)",
          "v(xdut.xcore.v2b)", "v(xdut.gn)", "v(xdut.v1)", "v(xdut.bin)")
 
@@ -36,9 +38,20 @@ def nominal_header(folder):
     return nominal
 
 
-def long_capture(folder, code, f0):
-    """Waveforms of SAVES over 16 periods after 25 ns of settling."""
-    return run_code(folder / f"long_{f0 / 1e9:.1f}.sp", SETTLE + PERIODS / f0 + TAIL, code, f0, saves=SAVES)
+def long_capture(folder, code, f0, saves=SAVES, name="long"):
+    """Waveforms of the saves over 16 periods after 25 ns of settling."""
+    return run_code(folder / f"{name}_{f0 / 1e9:.1f}.sp", SETTLE + PERIODS / f0 + TAIL, code, f0, saves=saves)
+
+
+def untrimmed_suppression(folder, code, fund):
+    """The band's least fundamental suppression at code 8; the picked code's own figures if it is 8."""
+    if code == UNTRIMMED:
+        return min(fund)
+    least = []
+    for f0 in FREQUENCIES:
+        t, waves = long_capture(folder, UNTRIMMED, f0, saves=("v(RFOUT)",), name="untrimmed")
+        least.append(extract(t, waves["v(RFOUT)"], f0, SETTLE, PERIODS).fund_sup_db)
+    return min(least)
 
 
 def small_signal_return_loss(folder, code, name="s11"):
@@ -74,7 +87,7 @@ def main():
 
     h3, fund, second, driven, power, ripple_f, ripple_2f, iout = [], [], [], [], [], [], [], []
     for f0 in FREQUENCIES:
-        t, waves = long_capture(folder, code, f0)
+        t, waves = long_capture(folder, code, f0, SAVES + ((COMBINER,) if f0 == 2.2e9 else ()))
         tag = f"{f0 / 1e9:.1f}".replace(".", "g")
         spectrum = extract(t, waves["v(RFOUT)"], f0, SETTLE, PERIODS)
         for k in (1, 2, 3):
@@ -95,6 +108,11 @@ def main():
         print(f"v1_mv_{tag} = {abs(tones('v(xdut.v1)', [f0])[f0]) * 1e3:.2f}")
         print(f"bin_h3_mv_{tag} = {abs(tones('v(xdut.bin)', [3 * f0])[3 * f0]) * 1e3:.2f}")
         print(f"rfout_h3_mv_{tag} = {abs(spectrum.H[3]) * 1e3:.2f}")
+        if f0 == 2.2e9:
+            combiner = tones(COMBINER, [f0, 3 * f0])
+            print(f"combiner_h1_ma = {abs(combiner[f0]) * 1e3:.4f}")
+            print(f"combiner_h3_ma = {abs(combiner[3 * f0]) * 1e3:.4f}")
+            print(f"combiner_cut_db = {combiner_cut_db(t, waves[COMBINER], f0, SETTLE, duration):.3f}")
         if f0 == max(FREQUENCIES):
             drive = tones("v(xdut.xcore.v2b)", [f0])[f0]
             gate = tones("v(xdut.gn)", [f0])[f0]
@@ -111,10 +129,12 @@ def main():
     print(f"iout_dc_max_frac = {max(iout):.4f}")
     print(f"rl_min_db = {small_signal_return_loss(folder, code):.3f}")
 
-    # CODE ENDS
-    # V1's load spread over the codes belongs to the corner; a mismatch sample skips it
+    # CODE ENDS AND THE UNTRIMMED BAND
+    # V1's load spread over the codes and the untrimmed figure belong to the corner; a
+    # mismatch sample skips them
     if os.environ.get("SIGNOFF_SEED"):
         return
+    print(f"fund_sup_code8_min_db = {untrimmed_suppression(folder, code, fund):.3f}")
     for end in END_CODES:
         print(f"rl_c{end}_db = {small_signal_return_loss(folder, end, f's11_c{end}'):.3f}")
     for end in END_CODES:

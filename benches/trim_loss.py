@@ -1,4 +1,8 @@
-"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 25 ns."""
+"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 25 ns.
+
+Beside each code's suppression at RFOUT it gives the combiner's own cut, from its current into
+the filter.
+"""
 
 import os
 import sys
@@ -8,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tripler.capture import bench_main, ngspice_capture
 from tripler.harmonics import extract
+from tripler.measure import combiner_cut_db
 from tripler.trim import CODES, schedule, trim_on_ngspice
 
 F0 = 2.2e9
@@ -20,14 +25,19 @@ def main():
     picked = trim_on_ngspice(F0, workdir=folder).code
 
     windows, stop = schedule(F0, settle_first=DWELL, hold=DWELL, periods=PERIODS)
-    captures = ngspice_capture(windows, stop, F0, workdir=folder)
-    suppression = {code: extract(*captures[code], F0, start, PERIODS).fund_sup_db
-                   for code, _, start, _ in windows}
+    captures = ngspice_capture(windows, stop, F0, workdir=folder, combiner=True)
+    suppression, cut = {}, {}
+    for code, _, start, _ in windows:
+        t, v, current = captures[code]
+        suppression[code] = extract(t, v, F0, start, PERIODS).fund_sup_db
+        cut[code] = combiner_cut_db(t, current, F0, start, PERIODS / F0)
     best = max(CODES, key=lambda code: suppression[code])
     for code in CODES:
         print(f"fund_sup_c{code}_db = {suppression[code]:.3f}")
+        print(f"combiner_cut_c{code}_db = {cut[code]:.3f}")
     print(f"code = {picked}")
     print(f"best_code = {best}")
+    print(f"combiner_best_code = {max(CODES, key=lambda code: cut[code])}")
     print(f"loss_db = {suppression[best] - suppression[picked]:.3f}")
 
 

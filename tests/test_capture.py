@@ -123,3 +123,32 @@ def test_procedure_fails_without_top(project, capsys):
     (project / "netlist" / "tripler.spice").unlink()
     assert trim.main(["--f0", str(F0)]) == 1
     assert "capture failed" in capsys.readouterr().err
+
+
+# COMBINER PROBE
+TOP = """\
+.subckt tripler RFIN RFOUT T0 T1 T2 T3 VDD VSS
+XCORE V1 IOUT T0 T1 T2 T3 GN GP VDD VSS tripler_core
+XHPF IOUT BIN VSS tripler_hpf
+.ends tripler
+"""
+
+
+def test_probed_top_puts_the_probe_between_core_and_filter(project):
+    (project / "netlist" / "tripler.spice").write_text(TOP)
+    text = capture.probed_top(project / "run").read_text()
+    assert "Vcombiner IOUT IOUT_FILTER 0" in text
+    assert "XHPF IOUT_FILTER BIN VSS tripler_hpf" in text
+    assert "XCORE V1 IOUT T0" in text
+
+
+def test_probed_top_refuses_a_top_without_the_filter_on_iout(project):
+    (project / "netlist" / "tripler.spice").write_text(TOP.replace("XHPF IOUT", "XHPF OTHER"))
+    with pytest.raises(SimulationError, match="0 filter instances"):
+        capture.probed_top(project / "run")
+
+
+def test_probed_top_refuses_two_filters(project):
+    (project / "netlist" / "tripler.spice").write_text(TOP.replace(".ends", "XHPF IOUT BIN2 VSS tripler_hpf\n.ends"))
+    with pytest.raises(SimulationError, match="2 filter instances"):
+        capture.probed_top(project / "run")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tripler.harmonics import CaptureError
-from tripler.measure import phasors, return_loss_db, settle_time, sideband_dbc, skew_deg
+from tripler.measure import combiner_cut_db, phasors, return_loss_db, settle_time, sideband_dbc, skew_deg
 
 F0 = 2.2e9
 DURATION = 16 / F0
@@ -14,6 +14,46 @@ def uneven_times(stop, seed=7):
     steps = np.random.default_rng(seed).uniform(0.5e-12, 2e-12, int(stop / 0.5e-12) + 10)
     t = np.concatenate([[0.0], np.cumsum(steps)])
     return t[t <= stop + 5e-12]
+
+
+# COMBINER CUT
+def square_wave_current(t, notch_deg=0.0, peak=1e-3):
+    """A square wave of current, zero within notch_deg of each peak of the fundamental."""
+    phase = 2 * np.pi * F0 * t
+    notch = np.abs(np.cos(phase)) < math.sin(math.radians(notch_deg))
+    return np.where(notch, 0.0, peak * np.sign(np.sin(phase)))
+
+
+def test_cut_of_a_square_wave():
+    t = np.linspace(0.0, DURATION, 40001)
+    assert combiner_cut_db(t, square_wave_current(t), F0, 0.0, DURATION) == pytest.approx(-9.54, abs=0.02)
+
+
+def test_cut_of_a_notched_square_wave():
+    # a notch of +-30 degrees about each peak: H3/H1 = (1 + sin 90) / (3 (1 - sin 30)) = 4/3
+    t = np.linspace(0.0, DURATION, 40001)
+    cut = combiner_cut_db(t, square_wave_current(t, 30.0), F0, 0.0, DURATION)
+    assert cut == pytest.approx(20 * math.log10(4 / 3), abs=0.2)
+
+
+def test_cut_orders_two_currents_and_ignores_scale():
+    t = uneven_times(DURATION)
+    deep = combiner_cut_db(t, square_wave_current(t, 30.0, peak=2e-3), F0, 0.0, DURATION)
+    shallow = combiner_cut_db(t, square_wave_current(t, 10.0, peak=0.5e-3), F0, 0.0, DURATION)
+    assert deep > shallow + 3
+    assert combiner_cut_db(t, -square_wave_current(t, 30.0), F0, 0.0, DURATION) == pytest.approx(deep, abs=1e-9)
+
+
+def test_cut_refuses_a_current_without_tones():
+    t = uneven_times(DURATION)
+    with pytest.raises(CaptureError, match="no fundamental"):
+        combiner_cut_db(t, np.full_like(t, 1e-3), F0, 0.0, DURATION)
+
+
+def test_cut_refuses_a_truncated_current():
+    t = uneven_times(DURATION / 2)
+    with pytest.raises(CaptureError, match="truncated"):
+        combiner_cut_db(t, square_wave_current(t), F0, 0.0, DURATION)
 
 
 # PHASORS

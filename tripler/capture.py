@@ -15,6 +15,8 @@ from .harmonics import CaptureError, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 EDGE = 20e-12               # trim pin edges
 CAPTURE = "capture.txt"
+# The combiner's own current, read by a zero-volt probe between the core's IOUT and the filter
+COMBINER = "i(v.xdut.vcombiner)"
 # The supply fixture of every bench: {vdd} through 1 nH in series with 0.5 ohm
 SUPPLY = ("* SUPPLY", "Vdd vsup 0 {vdd}", "Lsup vsup vddl 1n", "Rsup vddl VDD 0.5")
 FAILURE = re.compile(r"error|doAnalyses|timestep too small", re.IGNORECASE)
@@ -90,6 +92,24 @@ def write_deck(path, stop, code_schedule, f0, pin_dbm=3.0, extra_lines=(), saves
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def probed_top(folder):
+    """A copy of the top with a zero-volt probe between the core's IOUT and the filter's input.
+
+    It is made from the top itself at every run, so that a change to the top reaches the probed
+    copy too. The probe reads the combiner's own current as COMBINER.
+    """
+    text = (ROOT / "netlist" / "tripler.spice").read_text()
+    found = list(re.finditer(r"(?im)^(XHPF\s+)IOUT(\s)", text))
+    if len(found) != 1:
+        raise SimulationError(f"the top has {len(found)} filter instances on IOUT, not one, to probe")
+    at = found[0]
+    text = (text[:at.start()] + "Vcombiner IOUT IOUT_FILTER 0\n" + at.group(1) + "IOUT_FILTER" + at.group(2)
+            + text[at.end():])
+    path = Path(folder) / "tripler_probed.spice"
+    path.write_text(text)
+    return path
+
+
 def run_ngspice(deck, log, outputs=()):
     """Run ngspice in the deck's folder; raise SimulationError on any sign of failure."""
     deck, log = Path(deck).resolve(), Path(log).resolve()
@@ -115,9 +135,13 @@ def run_ngspice(deck, log, outputs=()):
 
 
 def run_code(deck, stop, code, f0, pin_dbm=3.0, saves=("v(RFOUT)",), header=None):
-    """One run of the tripler at one code from its operating point: {save: v} and the time."""
+    """One run of the tripler at one code from its operating point: {save: v} and the time.
+
+    Saving COMBINER runs the top with its combiner probe.
+    """
     deck = Path(deck)
-    write_deck(deck, stop, code, f0, pin_dbm, saves=saves, header=header)
+    top = probed_top(deck.parent) if COMBINER in saves else None
+    write_deck(deck, stop, code, f0, pin_dbm, saves=saves, header=header, top=top)
     run_ngspice(deck, deck.with_suffix(".log"), outputs=[CAPTURE])
     waves = {}
     for index, name in enumerate(saves):
@@ -131,15 +155,21 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, header=None):
-    """The trim procedure's capture: one run, {code: (t, v) of RFOUT over its window}."""
+def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, header=None, combiner=False):
+    """The trim procedure's capture: one run, {code: (t, v) of RFOUT over its window}.
+
+    With combiner, each window also holds the combiner's own current: (t, v, i).
+    """
     folder = Path(workdir or _environment("SIGNOFF_DIR"))
     deck = folder / "trim_capture.sp"
     codes = [(0.0, first_code)] + [(t_switch, code) for code, t_switch, _, _ in windows]
-    write_deck(deck, stop, codes, f0, pin_dbm, header=header)
+    saves = ("v(RFOUT)", COMBINER) if combiner else ("v(RFOUT)",)
+    write_deck(deck, stop, codes, f0, pin_dbm, saves=saves, header=header,
+               top=probed_top(folder) if combiner else None)
     run_ngspice(deck, folder / "trim_capture.log", outputs=[CAPTURE])
     try:
-        t, v = read_wrdata(folder / CAPTURE)
+        t, v = read_wrdata(folder / CAPTURE, 2 * len(saves), 1)
+        current = read_wrdata(folder / CAPTURE, 2 * len(saves), 3)[1] if combiner else None
     except CaptureError as error:
         raise SimulationError(str(error)) from None
     if t[-1] < stop - EDGE / 2:
@@ -149,7 +179,8 @@ def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, 
         # one point either side, for the resampling at the window's edges
         first = max(int(np.searchsorted(t, start, "right")) - 1, 0)
         last = int(np.searchsorted(t, end, "left"))
-        captures[code] = (t[first:last + 1], v[first:last + 1])
+        piece = slice(first, last + 1)
+        captures[code] = (t[piece], v[piece], current[piece]) if combiner else (t[piece], v[piece])
     return captures
 
 

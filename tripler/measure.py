@@ -33,6 +33,15 @@ def phasors(t, v, freqs, start, duration):
             for f in freqs}
 
 
+def combiner_cut_db(t, current, f0, start, duration):
+    """The combiner's own third harmonic against its fundamental, dB, from its output current."""
+    tones = phasors(t, current, [f0, 3 * f0], start, duration)
+    floor = 1e-9 * float(np.max(np.abs(current)))
+    if abs(tones[f0]) <= floor or abs(tones[3 * f0]) <= floor:
+        raise CaptureError("the combiner's current has no fundamental or no third harmonic")
+    return 20 * math.log10(abs(tones[3 * f0]) / abs(tones[f0]))
+
+
 def return_loss_db(source, port):
     """Return loss of a port fed from a 50 ohm source, from the source's open voltage and the port's."""
     gamma = abs((2 * port - source) / source)
