@@ -31,7 +31,7 @@ VT3 T3 0 {vdd}
 Xdut RFIN RFOUT T0 T1 T2 T3 VDD 0 tripler
 
 .csparam half={vdd/2}
-.save v(xdut.v1) v(xdut.xcore.v2b)
+.save v(xdut.v1) v(xdut.xcore.v2b) v(xdut.xcore.v2bn)
 + v(xdut.xcore.v2p0) v(xdut.xcore.v2p1) v(xdut.xcore.v2p2) v(xdut.xcore.v2p3)
 + v(xdut.xcore.v2n0) v(xdut.xcore.v2n1) v(xdut.xcore.v2n2) v(xdut.xcore.v2n3)
 .control
@@ -43,7 +43,7 @@ tran 1p 27.4n 0 2p
 * V1's fall. Each target is searched from its own trigger, never from a fixed time, and
 * each result is unset first, since a failed meas would keep the last one.
 let periods = 4
-foreach node v2b v2p0 v2p1 v2p2 v2p3 v2n0 v2n1 v2n2 v2n3
+foreach node v2b v2bn v2p0 v2p1 v2p2 v2p3 v2n0 v2n1 v2n2 v2n3
   let fall_{$node} = 0
   let rise_{$node} = 0
 end
@@ -52,7 +52,7 @@ while k <= periods
   unlet v1_up v1_down
   meas tran v1_up WHEN v(xdut.v1)=$&half RISE=$&k TD=25n
   meas tran v1_down WHEN v(xdut.v1)=$&half FALL=1 TD=$&v1_up
-  foreach node v2b v2p0 v2p1 v2p2 v2p3 v2n0 v2n1 v2n2 v2n3
+  foreach node v2b v2bn v2p0 v2p1 v2p2 v2p3 v2n0 v2n1 v2n2 v2n3
     unlet node_down node_up
     meas tran node_down WHEN v(xdut.xcore.{$node})=$&half FALL=1 TD=$&v1_up
     meas tran node_up WHEN v(xdut.xcore.{$node})=$&half RISE=1 TD=$&v1_down
@@ -63,7 +63,7 @@ while k <= periods
 end
 
 * DELAYS
-foreach node v2b v2p0 v2p1 v2p2 v2p3 v2n0 v2n1 v2n2 v2n3
+foreach node v2b v2bn v2p0 v2p1 v2p2 v2p3 v2n0 v2n1 v2n2 v2n3
   let delay_{$node}_fall_ps = fall_{$node} * 1e12
   let delay_{$node}_rise_ps = rise_{$node} * 1e12
   print delay_{$node}_fall_ps delay_{$node}_rise_ps

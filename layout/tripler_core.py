@@ -32,12 +32,11 @@ PAD = 0.31       # metal around a cut, square (M1 area 0.09 um2)
 STACK = 0.50     # long side of a lone metal pad inside a via stack (Mn area 0.144 um2)
 WIRE = PAD       # wires as wide as their via pads, so that no notch is left
 TRACK = 0.55     # pitch of the Metal4 tracks beyond the driver rows
-BASE_X = 1.5     # the base driver's two output verticals, clear of the V1 spine
+CENTRE_GAP = 0.9  # the halves' first columns apart, clear of the V1 spine
 UNIT_PITCH = 1.1  # the verticals of a bit's gate wire, apart so that they do not shield each other
 JOIN = 1.0       # pitch of the joins between the halves, apart to keep the bits' coupling low
 FAR, NEAR = 1.1, 1.1   # Metal4 tracks clear of the V1 wire along the gap
 LENGTH = 0.50    # shortest Metal2..4 piece (area 0.144 um2)
-DUMMY = {1: 5.1, 2: 4.75, 3: 4.4}   # rail-tied Metal3 between a bit's verticals, by bit (see the gate wires)
 
 
 # DEVICES
@@ -149,14 +148,16 @@ class Placed:
 
 # FLOORPLAN
 # Local y runs outward from IOUT on both sides (s = +1 the P stack, s = -1 the N stack); local x
-# runs outward from the centre line (m = +1 right, m = -1 left). Each trim bit has a column on
-# each side of the centre: its V1 slot (the devices gated by V1) nearer the centre, its control
-# slot (gated by Tk or tbk) further out, and the bit's vertical gate wire between the two.
+# runs outward from the centre line (m = +1 right, m = -1 left). The base and each trim bit have
+# a column on each side of the centre: the V1 slot (the devices gated by V1) nearer the centre,
+# the control slot (gated by Tk or tbk, or tied on for the base) further out, and the cell's
+# vertical gate wires between the two. The base's column is the innermost.
 SLOT_GAP = 0.9
 COLUMN_GAP = 0.9
 INNER_EDGE = 0.5       # IOUT bar half height 0.25, then M1 space to the strips that stop
 TAP_CLEAR = 0.9        # tap activ to transistor activ: pSD, and NBL.f for ntap1's nBuLay
 BITS = 4
+CELLS = ("B", 0, 1, 2, 3)   # the base, then the trim bits
 
 
 def stack_plan(inner_w, outer_w, row1_w, row2_w, near_tap, far_tap):
@@ -202,21 +203,22 @@ def build():
     half = lambda name: (found[name][3], found[name][4] / 2, found[name][5] // 2)
     whole = lambda name: (found[name][3], found[name][4], found[name][5])
     finger = lambda name: found[name][4] / found[name][5]
-    inner = {1: "XMP4B", -1: "XMN5B"}
     outer = {1: "XMP3", -1: "XMN6"}
-    driver = {1: ("XDPB", "XDNB"), -1: ("XDNB", "XDPB")}
     bit_rows = {1: (("XNP{k}A", "XNP{k}B"), ("XNN{k}A", "XNN{k}B")),
                 -1: (("XRN{k}A", "XRN{k}B"), ("XRP{k}B", "XRP{k}A"))}
     fingers = {1: "XMP4{k}", -1: "XMN5{k}"}
     rails = {1: ("VDD", "VSS"), -1: ("VSS", "VDD")}
     taps = {"VDD": "ntap1", "VSS": "ptap1"}
 
+    inner = {s: fingers[s].format(k=CELLS[0]) for s in (1, -1)}
+    tie = {1: "VDD", -1: "VSS"}   # the base's enables, on each side's near rail
+
     # PCELLS
     keys = set()
     for s in (1, -1):
-        keys |= {whole(inner[s]), whole(outer[s]), *(half(name) for name in driver[s])}
+        keys.add(whole(outer[s]))
         keys.add((found[inner[s]][3], finger(inner[s]), 1))
-        for k in range(BITS):
+        for k in CELLS:
             keys.add(half(fingers[s].format(k=k)))
             keys |= {half(name.format(k=k)) for row in bit_rows[s] for name in row}
     keys |= {whole(f"X{kind}{k}") for kind in ("TP", "TN") for k in range(BITS)}
@@ -224,14 +226,15 @@ def build():
 
     # COLUMNS
     span = lambda key: variants[key].x1 - variants[key].x0
-    base = span(whole(inner[1])) / 2
-    columns, x = [], base + COLUMN_GAP
-    for k in range(BITS):
+    columns, x = [], CENTRE_GAP / 2
+    for k in CELLS:
         slots = [max(span(half(bit_rows[s][row][slot].format(k=k))) for s in (1, -1) for row in (0, 1)) for slot in (0, 1)]
         columns.append((x + slots[0] / 2, x + slots[0] + SLOT_GAP / 2, x + slots[0] + SLOT_GAP + slots[1] / 2))
         x += slots[0] + SLOT_GAP + slots[1] + COLUMN_GAP
-    units = [[c[1] + UNIT_PITCH * (n - (2 ** k - 1) / 2) for n in range(2 ** k)] for k, c in enumerate(columns)]
-    inner_end = columns[-1][1] + span(half(fingers[1].format(k=BITS - 1))) / 2
+    # one gate vertical per finger of a half
+    counts = [found[fingers[1].format(k=k)][5] // 2 for k in CELLS]
+    units = [[c[1] + UNIT_PITCH * (n - (count - 1) / 2) for n in range(count)] for count, c in zip(counts, columns)]
+    inner_end = columns[-1][1] + span(half(fingers[1].format(k=CELLS[-1]))) / 2
     dummy_x = inner_end + 0.3 + 0.405   # activ 0.3 apart, so that their pSD merges
     row_end = max(x, dummy_x + 1.2)
     supply_x = (row_end + 0.6, row_end + 1.8)
@@ -242,8 +245,8 @@ def build():
     tap_variants = {key[0]: variant for key, variant in pcells([(name, round(left_edge + right_edge - 1.0, 2), 0) for name in TAP]).items()}
     plans = {}
     for s in (1, -1):
-        row1 = [finger(driver[s][0])] + [finger(name.format(k=k)) for name in bit_rows[s][0] for k in range(BITS)]
-        row2 = [finger(driver[s][1])] + [finger(name.format(k=k)) for name in bit_rows[s][1] for k in range(BITS)]
+        row1 = [finger(name.format(k=k)) for name in bit_rows[s][0] for k in CELLS]
+        row2 = [finger(name.format(k=k)) for name in bit_rows[s][1] for k in CELLS]
         if s < 0:
             row1 += [finger(f"XTN{k}") for k in range(BITS)]
             row2 += [finger(f"XTP{k}") for k in range(BITS)]
@@ -298,15 +301,13 @@ def build():
         side.rect(METAL[1], min(xs) - PAD / 2, max(xs) + PAD / 2, y - PAD / 2, y + PAD / 2)
         return sorted(xs)
 
+    def clear(xs, avoid, space=0.55):
+        """The first of xs at least space from every x of avoid, else the one farthest from them."""
+        distance = lambda x: min(abs(x - a) for a in avoid)
+        return next((x for x in xs if distance(x) >= space), max(xs, key=distance))
+
     def vertical(side, x, y0, y1, width=WIRE):
         side.rect(METAL[3], x - width / 2, x + width / 2, min(y0, y1), max(y0, y1))
-
-    def dummy(side, x, length):
-        """Metal3 from below track 1 inward, tied to the near rail."""
-        plan = plans[side.s]
-        top = plan["track1"] - 0.5
-        vertical(side, x, top, top - length)
-        side.via(x, sum(plan["near_rail"]) / 2, 1, 3)
 
     def horizontal(side, level, x0, x1, y, width=WIRE):
         x0, x1 = min(x0, x1), max(x0, x1)
@@ -318,8 +319,7 @@ def build():
         plan = plans[s]
         side = quarter[1, s]
         inner_gate, middle = plan["inner_gate"], plan["middle_bar"]
-        placed = [(0.0, whole(inner[s]), [0.0], 1)]
-        placed += [(columns[k][1], half(fingers[s].format(k=k)), units[k], m) for k in range(BITS) for m in (1, -1)]
+        placed = [(columns[i][1], half(fingers[s].format(k=k)), units[i], m) for i, k in enumerate(CELLS) for m in (1, -1)]
         for xc, key, reach, m in placed:
             side = quarter[m, s]
             device = side.place(variants[key], xc, plan["inner"][1], 1)
@@ -361,44 +361,47 @@ def build():
 
     # DRIVER ROWS
     # Row 1 faces row 2 across the gap, where one poly bus gates both devices of a slot.
-    v1_taps, drops = {1: [], -1: []}, {}
+    v1_taps, drops, ends = {1: [], -1: []}, {}, {}
     for s in (1, -1):
         plan = plans[s]
         slots = []
-        side = quarter[1, s]
-        pair = [side.place(variants[half(driver[s][row])], 0.0, plan["row1" if row == 0 else "row2"], 1 if row == 0 else -1)
-                for row in (0, 1)]
-        for row, device in enumerate(pair):
-            driver_strips(side, device, driver[s][row], row + 1)
-        gap_gate(side, pair)
-        v1_taps[s].append((1, 0.0))   # the spine; the Metal1 bar carries it where no gate contact falls on the centre line
-        for k in range(BITS):
+        for i, k in enumerate(CELLS):
             for m in (1, -1):
                 side = quarter[m, s]
                 for slot in (0, 1):
                     names = [bit_rows[s][row][slot].format(k=k) for row in (0, 1)]
-                    pair = [side.place(variants[half(name)], columns[k][2 * slot], plan["row1" if row == 0 else "row2"],
-                                    1 if row == 0 else -1) for row, name in enumerate(names)]
+                    pair = [side.place(variants[half(name)], columns[i][2 * slot], plan["row1" if row == 0 else "row2"],
+                                       1 if row == 0 else -1) for row, name in enumerate(names)]
                     for row, (device, name) in enumerate(zip(pair, names)):
                         driver_strips(side, device, name, row + 1)
-                    xs = gap_gate(side, pair)
+                    # the tap or drop on the bus contact nearest the slot's inner (V1) or outer
+                    # (control) end that keeps clear of the cell's gate verticals
+                    bus = gap_gate(side, pair)
+                    x = clear(bus[::1 if slot == 0 else -1], units[i])
                     if slot == 0:
-                        v1_taps[s].append((m, xs[0]))
+                        v1_taps[s].append((m, x))
                     else:
-                        slots.append((m, k, xs[-1]))
-                        drops[s, k] = xs[-1]
-        # control drops: from the control slot's bus up to its bit's Metal4 track beyond the rows
+                        slots.append((m, k, x))
+                        drops[s, k] = x
+                        ends[s, k] = bus[-1]
+        # control drops: a bit's from the control slot's bus out to its Metal4 track beyond the
+        # rows; the base's, tied on, in to the near rail
         for m, k, x in slots:
             side = quarter[m, s]
-            y = plan["gap"] + FAR + TRACK * k
             side.via(x, plan["gap"], 1, 3)
+            if k == CELLS[0]:
+                rail = sum(plan["near_rail"]) / 2
+                vertical(side, x, plan["gap"], rail)
+                side.via(x, rail, 1, 3)
+                continue
+            y = plan["gap"] + FAR + TRACK * k
             vertical(side, x, plan["gap"], y)
             side.via(x, y, 3, 4)
         # series nodes: both halves joined on Metal4 over the near rail
-        for k in range(BITS):
+        for i, k in enumerate(CELLS):
             (node,) = {found[name.format(k=k)][2] for row in bit_rows[s] for name in row} & series
-            y = plan["gap"] - NEAR - JOIN * (BITS + k)
-            x = drops[s, k] + 0.55
+            y = plan["gap"] - NEAR - JOIN * (len(CELLS) + i)
+            x = ends[s, k] + 0.55
             for m in (1, -1):
                 side = quarter[m, s]
                 tracks.setdefault((m, s, plan["trackB"], node), []).append(x)
@@ -406,48 +409,32 @@ def build():
                 vertical(side, x, plan["trackB"], y)
                 side.via(x, y, 3, 4)
             horizontal(quarter[1, s], 4, -x, x, y)
-        # each bit's gate wire: one vertical per finger pair from the driver outputs down to the
-        # inner fingers, so that its metal grows with the bit's weight; the halves joined on Metal5,
+        # each cell's gate wire: one vertical per finger pair from the driver outputs down to the
+        # inner fingers, so that its metal grows with the cell's weight; the halves joined on Metal5,
         # the layer with the least capacitance, since the join does not grow with the weight.
-        # The neighbours and the join still add about 3 fF to every bit whatever its weight,
-        # which left 6.1, 4.8, 3.9 and 3.1 fF per unit on v2p0..v2p3 and bit 0 up to 15 ps behind
-        # bit 3 (core extracted, ff_cold). Dummy Metal3 between the verticals of bits 1..3 brings
-        # each to bit 0's load per unit, under half the capacitance of a dummy beside every vertical.
-        # It makes bits 1..3 switch as late as bit 0, which costs about 1.6 dB of untrimmed
-        # fundamental suppression at tt.
-        for k in range(BITS):
+        # No dummy metal evens the cells' loads: padding bits 1..3 up to bit 0's 6.1 fF per unit
+        # ran their drivers near fanout 3.7 and moved the best code to the top of the range.
+        for i, k in enumerate(CELLS):
             net = found[fingers[s].format(k=k)][1]
-            y_join = plan["gap"] - NEAR - JOIN * k
+            y_join = plan["gap"] - NEAR - JOIN * i
             for m in (1, -1):
                 side = quarter[m, s]
-                for x in units[k]:
+                for x in units[i]:
                     for y in (plan["trackA"], plan["track1"]):
                         tracks.setdefault((m, s, y, net), []).append(x)
                         side.via(x, y, 2, 3)
                     side.via(x, plan["inner_gate"], 2, 3)
                     vertical(side, x, plan["trackA"], plan["inner_gate"])
-                for a, b in zip(units[k], units[k][1:]):
-                    dummy(side, (a + b) / 2, DUMMY[k])
-                side.via(units[k][0], y_join, 3, 5)
+                side.via(units[i][0], y_join, 3, 5)
                 if m == 1:
-                    side.label(3, net, units[k][0], (plan["trackA"] + plan["inner_gate"]) / 2)
-            horizontal(quarter[1, s], 5, -units[k][0], units[k][0], y_join)
-        # V1 onto Metal4 along the gap
+                    side.label(3, net, units[i][0], (plan["trackA"] + plan["inner_gate"]) / 2)
+            horizontal(quarter[1, s], 5, -units[i][0], units[i][0], y_join)
+        # V1 onto Metal4 along the gap, and down to the spine on the centre line
         for m, x in v1_taps[s]:
             quarter[m, s].via(x, plan["gap"], 1, 4, wide="y")
         horizontal(quarter[1, s], 4, -columns[-1][0], columns[-1][0], plan["gap"])
-    # base driver output: two verticals from the top drivers to the bottom ones, over the base fingers
-    v2b = found[inner[1]][1]
-    for m in (1, -1):
-        for s in (1, -1):
-            side, plan = quarter[m, s], plans[s]
-            for y in (plan["trackA"], plan["track1"], plan["inner_gate"]):
-                side.via(BASE_X, y, 2, 3)
-                if y != plan["inner_gate"]:
-                    tracks.setdefault((1, s, y, v2b), []).append(m * BASE_X)
-            vertical(side, BASE_X, 0.0, plan["trackA"])
-    quarter[1, 1].label(3, v2b, BASE_X, 0.0)
-    # V1 spine down the centre line, on Metal3 under the joins; the base driver's V1 tap meets it
+        quarter[1, s].via(0.0, plan["gap"], 3, 4)
+    # V1 spine down the centre line, on Metal3 under the joins
     quarter[1, 1].rect(METAL[3], -WIRE / 2, WIRE / 2, -plans[-1]["gap"], plans[1]["gap"])
     quarter[1, 1].label(3, "V1", 0.0, 0.0)
 
