@@ -183,6 +183,71 @@ bit 0's, so half of the inner current at code 8 is early. Fix: reverted to a bas
 units. The trim stays centred above code 8 (see the trim record); matching the base's
 delay to the bits' is the next step.
 
+Combiner cut and trim
+---------------------
+
+The combiner's own cut (the note Combiner cut) stays under 0 dB at every corner. The first
+three entries are the attempts to raise it. Their figures come from development runs of
+core variants between the real input, bias, filter, buffer and decoupling blocks, on the
+schematic, at code 8, 2.2 GHz and +3 dBm unless stated; those runs are not kept. The
+present core gave a cut of -2.7 dB (tt) and -1.6 dB (ss_cold), and -10.2 dBm of third
+harmonic at sf_hot, 1.9 GHz, in the same runs.
+
+**Lower outer overdrive.** The outer pair's replica resistors were raised from 0.6 to 5
+times their value, the route of a trim on the replicas. The cut rose steadily with the
+resistors and never turned: -4.6 to +2.0 dB at tt over the whole range, -3.2 to +1.6 dB at
+ss_cold up to four times, and 0.0 dB at ff_cold and +0.8 dB at fs_hot at four times. The third harmonic fell all the way (-2.3 to
+-7.9 dBm at tt), and at 3.3 times it was -13.5 dBm at sf_hot and -13.2 dBm at slow MOS,
+1.08 V, 85 C, 1.9 GHz, under the -12 dBm row. Cause: a lower overdrive widens the notch,
+which takes the third harmonic with it, and it has no optimum inside the range, so a trim on
+it would pick an end code. Not kept.
+
+**Outer gates lagged behind V2.** A series rppd between V1 and each coupling capacitor
+delays the outer gates towards V2, with the inner pair widened to 40 and 20 um (driver 20
+and 10 um) so that the outer pair sets the current. With 300 fF couplings the lag cost swing
+and the cut fell (-3.7 dB at 0 ohm to -6.6 dB at 600 ohm, tt). With 1.0 and 1.6 pF couplings
+the cut peaked at +1.2 dB (tt, 150 ohm) and +1.3 dB (ss_cold), with the third harmonic at
+-6.4 and -8.1 dBm, 3.3 and 1.9 dB under the present core. With the outer pair also 1.4 times
+wider, the driven return loss at 2.2 GHz, tt, was already down to 12.4 dB. An ideal delay in
+place of the rppd, which keeps the swing, bounds the approach: the best cut over 0 to 60 ps
+was -0.4 (tt), +1.8 (ss_cold), -2.9 (ff_cold), 0.0 (sf_hot) and -1.9 dB (fs_hot). Cause: the
+late pulse that carries the third harmonic shrinks as the gates move later, before the
+first lobe forms (Combiner cut). Not kept.
+
+**Skew trimmed by V2's load.** Binary-weighted sg13_lv MOS capacitors on V2, one NMOS and
+one PMOS of 1 by 1.5 um a unit, with sources and drains on the bit's level, were to move
+V2's delay through the optimum, with the outer gates lagged by 250 or 450 ohm. The cut fell
+monotonically over the codes (-3.1 to -5.8 dB at 250 ohm, -6.0 to -7.9 dB at 450 ohm, tt).
+Cause: the fingers' off-state capacitance alone moved code 0 from -5 to -27 degrees of skew,
+and the span was 16 degrees, all on the late side of the optimum. Not kept.
+
+**Trim off centre once extracted, again.** The rows ``combiner_cut`` and ``trim_centre``
+were added with the core unchanged, and the extracted core gave a cut of -4.1 dB and best
+code 12 at tt (``main`` and ``trim``). Four attempts followed, each judged with the trim
+bench on the extracted core:
+
+- The bits' pull-ups of the NAND and pull-downs of the NOR (the V1-gated devices that turn
+  the fingers off) 1.5 times wider. Their late turn-off edges came in line with the base,
+  but their turn-on edges were then 4 to 9 ps late, and the best code went to 15 at tt and
+  ss_cold. Reverted.
+- The base built from the bits' own NAND and NOR cell (4 units, enables tied on) in place
+  of an inverter driving P and N base fingers from one node, and the padding dummies
+  dropped (gate wiring 3.7, 7.2, 5.5, 4.3 and 3.2 fF per unit for the base and bits 0 to 3).
+  Best code 8 at tt and ff_cold and 12 at ss_cold, and the suppression at code 8, tt, rose
+  from 15.8 to 17.4 dB. Kept.
+- Each cell's driver sized for its gate wiring (1.1, 1.7, 1.4, 1.2 and 1.0 times for the
+  base and bits 0 to 3). Bits 1 to 3 turned their P fingers on within 1 ps of each other at ff_cold, but the
+  base stayed 6 ps late and the best code was 12 at tt, sf_hot and fs_hot, 8 at ff_cold and
+  15 at ss_cold. Kept, with the next step.
+- The base at 8 units, the same cell as bit 3. Best code 8 at tt, sf_hot and fs_hot, 3 at
+  ff_cold and 15 at ss_cold, where the sweep rises by only 0.2 dB from code 8 to 15 (16.7 to
+  16.9 dB). Kept: the sweep is within 1.2 dB from code 0 to 15 at every corner, and more of
+  the inner pair is on at every code, for the third harmonic at the slow corners.
+
+``trim_centre`` stays open at ss_cold. The trim's span is small because the inner pair only
+clips the combiner's pulse (Combiner cut), and a sweep that flat puts its best code where
+a few tenths of a dB fall.
+
 Model
 -----
 

@@ -3,10 +3,12 @@
 * T SECTION
 * Both bottom plates face MIDDLE, where the inductor tunes their capacitance out.
 * L trades the third harmonic at 5.7 GHz against the cut of the fundamental at 2.4 GHz.
-* With the real core and buffer, 1.2 nH keeps both ends of the band above their limits at
-* every corner; 0.875 nH left 5.7 GHz 4 dB short at sf_hot and ss_cold.
+* With the real core and buffer, 1.15 nH holds -9 dBm of third harmonic at sf_hot, 1.9 GHz,
+* and 13 dB of fundamental suppression at fs_hot, 2.4 GHz, core extracted; 1.1 nH took
+* the first to -9.1 dBm and 1.2 nH left the second at 12.4 dB. 0.875 nH left 5.7 GHz 4 dB
+* short at sf_hot and ss_cold.
 XC2 IN MIDDLE cap_cmim w=38u l=38u                ; 2.17 pF, IOUT tau stays near 0.9 ns with the core's divider
-XL1 MIDDLE VSS hpf_inductor l=1.2n                ; shunt resonance near 5.5 GHz with the buffer's input
+XL1 MIDDLE VSS hpf_inductor l=1.15n               ; shunt resonance near 5.6 GHz with the buffer's input
 XC3 OUT MIDDLE cap_cmim w=29u l=29u               ; 1.26 pF, part of BIN's bias tau
 
 * PLATE PARASITICS (ESTIMATES)
