@@ -6,7 +6,7 @@ GDS := build/gds/tripler_core.gds
 MERGED := build/extracted/tripler_core_merged.spice
 OSDI := build/osdi/tripler.osdi
 
-.PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record bit-delay sweeps datasheet clean
+.PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
 
 # the packages the project imports, from requirements.txt
 deps:
@@ -74,6 +74,11 @@ bit-delay: extract
 
 trim-record: extract
 	$(PYTHON) doc/trim_record.py -j 4
+
+# outside CI: main on 10 mismatch samples at the corner with the least fundamental suppression
+# of the last whole run (make signoff first)
+mismatch-record: extract
+	$(PYTHON) doc/mismatch_record.py -j 4
 
 # outside CI: the model's power and code-by-frequency sweeps at every corner, and the trim
 # held from 27 C to -20 and 85 C on transistors; records in doc/sweeps and doc/img

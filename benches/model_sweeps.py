@@ -3,7 +3,8 @@
 The blocks run as transistors at all 16 codes, the fit makes one card a code, and the trim
 procedure picks the corner's code on the transistors. The model then runs the power sweep
 at that code and every code at every frequency. At tt the transistors also run three points
-of the power sweep. Writes power.csv and code_frequency.csv in $SIGNOFF_DIR, with the columns
+of the power sweep, and at every corner the band's ends, 1.9 and 2.4 GHz at the picked code.
+Writes power.csv, code_frequency.csv and band_check.csv in $SIGNOFF_DIR, with the columns
 of doc/sweeps; prints the pick and the model's worst figures.
 """
 
@@ -25,17 +26,19 @@ PIN_DBM = 3.0
 POWERS = tuple(range(-5, 11))                                   # dBm available
 FREQUENCIES = tuple(round(1.8e9 + 0.05e9 * k, 3) for k in range(15))   # 1.8 to 2.5 GHz
 TRANSISTOR_POWERS = (0.0, 3.0, 6.0)                             # at tt
+BAND_ENDS = (1.9e9, 2.4e9)                                      # at every corner
 PERIODS = 16
 SETTLE = 20e-9
 
 POWER_COLUMNS = ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"]
 CODE_FREQUENCY_COLUMNS = ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
+BAND_CHECK_COLUMNS = ["corner", "f0_ghz", "code", "source", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
 
 
-def transistor_point(folder, code, pin_dbm):
-    """The whole tripler at one code and power, 2.2 GHz: its output spectrum over 16 periods."""
-    t, waves = run_code(folder / f"transistor_{pin_dbm:+g}.sp", SETTLE + PERIODS / F0, code, F0, pin_dbm)
-    return extract(t, waves["v(RFOUT)"], F0, SETTLE, PERIODS)
+def transistor_point(folder, code, pin_dbm, f0=F0):
+    """The whole tripler at one code, power and frequency: its output spectrum over 16 periods."""
+    t, waves = run_code(folder / f"transistor_{pin_dbm:+g}_{f0 / 1e9:.1f}.sp", SETTLE + PERIODS / f0, code, f0, pin_dbm)
+    return extract(t, waves["v(RFOUT)"], f0, SETTLE, PERIODS)
 
 
 def write(path, columns, rows):
@@ -91,6 +94,19 @@ def main():
         rows.append([corner, f"{f0 / 1e9:.2f}", code, f"{spectrum.dbm(1):.3f}", f"{spectrum.dbm(3):.3f}",
                      f"{spectrum.fund_sup_db:.3f}", "ok"])
     write(folder / "code_frequency.csv", CODE_FREQUENCY_COLUMNS, rows)
+
+    # THE BAND'S ENDS ON TRANSISTORS
+    start = children_cpu_seconds()
+    rows = []
+    for f0 in BAND_ENDS:
+        k = grid.index((picked, round(f0, 3)))
+        model, spectrum = band[f"c{picked}_f{k}"], transistor_point(folder, picked, PIN_DBM, f0)
+        for source, result in (("model", model), ("transistor", spectrum)):
+            rows.append([corner, f"{f0 / 1e9:.2f}", picked, source, f"{result.dbm(1):.3f}", f"{result.dbm(3):.3f}",
+                         f"{result.fund_sup_db:.3f}", "ok"])
+        print(f"h3_err_{f0 / 1e9:.1f}ghz_db = {model.dbm(3) - spectrum.dbm(3):.3f}".replace(".", "g", 1))
+    cpu_transistors += children_cpu_seconds() - start
+    write(folder / "band_check.csv", BAND_CHECK_COLUMNS, rows)
 
     at_pick = [band[f"c{picked}_f{k}"] for k, (code, _) in enumerate(grid) if code == picked]
     print(f"h3_min_band_dbm = {min(s.dbm(3) for s in at_pick):.3f}")

@@ -13,27 +13,24 @@ tripler at code 8 and 2.2 GHz (``function``) and the buffer loop with its real s
 Findings
 --------
 
-From the run recorded under Figures, with the core extracted from its layout:
+From the run recorded under Figures, with the core extracted from its layout (the base
+built from the bits' cell, the filter's inductor at 1.15 nH):
 
 - No block stopped working. Every bench ran at every crossing, and the buffer loop, driven
   from the real input block and core, keeps 79.9 to 85.1 degrees of phase margin.
 - The whole tripler at code 8 and 2.2 GHz meets the margins asked of the drawn core at
-  every crossing: H3 is -8.33 dBm at ss_bcs_cold and -8.71 dBm at ss_wcs_hot, the two
-  lowest, against -9 dBm; the fundamental lies 12.1 dB or more and H2 16.8 dB or more
-  below H3, against 12 and 10 dB. The margins at 1.9 and 2.4 GHz are judged by the main
+  every crossing: H3 is -5.55 dBm at ss_bcs_cold and -6.26 dBm at ss_wcs_hot, the two
+  lowest, against -9 dBm; the fundamental lies 14.8 dB or more and H2 17.1 dB or more
+  below H3, against 13 and 10 dB. The margins at 1.9 and 2.4 GHz are judged by the main
   bench, which was not run here; the slow-hot row of the sign-off configuration judges the
   slow, 85 C case at all three frequencies.
-- The suppression at code 8 falls furthest at ss_bcs_cold (12.1 dB) and ss_wcs_hot
-  (12.8 dB), against 15.8 dB at tt (``signoff sim signoff/tripler.toml function --corner
-  tt``, core extracted). These two are the crossings of the trim record. ff_wcs_hot and
-  sf_high_cold rise by 0.7 and 0.6 dB.
-- The combiner's current budgets, stated at tt, are missed at five crossings: at
-  ss_bcs_cold and ss_wcs_hot it drives 0.45 and 0.48 mA at 3f into the filter, against
-  0.5 mA, and the fundamental in IOUT lies 3.5 to 7.9 dB above the third harmonic, against
-  3 dB, everywhere but ff_wcs_hot (2.8 dB). The whole chain still meets the function
-  margins at each of them.
-- The filter misses its ratio budgets at every crossing, Z(3f)/Z(f) 10.0 to 12.3 dB against
-  16 dB and Z(3f)/Z(2f) -3.3 to -0.2 dB against 2 dB. It misses them at every locked corner
+- The suppression at code 8 falls furthest at ss_bcs_cold (14.8 dB) and ss_wcs_hot
+  (15.7 dB). These two are the crossings of the trim record.
+- The combiner drives 0.72 mA or more at 3f into the filter at every crossing, against
+  0.5 mA. Its fundamental lies 1.1 to 4.4 dB above its third harmonic, and the 3 dB budget
+  is missed at ss_bcs_cold only. The whole chain still meets the function margins there.
+- The filter misses its ratio budgets at every crossing, Z(3f)/Z(f) 10.8 to 13.2 dB against
+  16 dB and Z(3f)/Z(2f) -2.0 to +1.1 dB against 2 dB. It misses them at every locked corner
   as well, so this is no crossing effect; the budget stays open on the pending list.
 - The input block's return loss with a stand-in for the core's load is 12.5 dB or more at
   every crossing, against the 11.5 dB target. The specification's 10 dB rows are judged by
@@ -61,7 +58,7 @@ Figures
 
 .. crossings: begin
 
-The figures below come from one run made on 2026-12-23 by ``python3 doc/crossings.py --out build/signoff/crossings -j 4``, which calls ``signoff sim benches/crossings.toml function stability core_current input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle --out build/signoff/crossings -j 4``. The core is simulated from its extracted layout, fingers merged back (make extract); the other blocks are schematics with estimated wiring. Each bench ran once at each case.
+The figures below come from one run made on 2026-12-23 by ``python3 doc/crossings.py --out build/signoff/crossings -j 2``, which calls ``signoff sim benches/crossings.toml function stability core_current input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle --out build/signoff/crossings -j 2``. The core is simulated from its extracted layout, fingers merged back (make extract); the other blocks are schematics with estimated wiring. Each bench ran once at each case.
 
 ============  ===  =======  ========  ========
 case          MOS  VDD (V)  temp (C)  passives
@@ -80,12 +77,12 @@ function
 ============  ========  ========  ========  ==========  ==========  ============
 case          H1 (dBm)  H2 (dBm)  H3 (dBm)  H3-H1 (dB)  H3-H2 (dB)  H3 lead (dB)
 ============  ========  ========  ========  ==========  ==========  ============
-ff_low_hot    -20.39    -24.59    -4.559    15.83       20.04       15.83
-ss_bcs_cold   -20.43    -28.36    -8.325    12.1        20.04       12.1
-ff_wcs_hot    -20.93    -24.72    -4.424    16.5        20.29       16.5
-sf_high_cold  -15.81    -16.21    0.5866    16.4        16.8        16.4
-fs_low_cold   -20.02    -23.99    -4.434    15.59       19.55       15.59
-ss_wcs_hot    -21.52    -28.84    -8.707    12.81       20.13       12.81
+ff_low_hot    -21.39    -23.51    -3.795    17.59       19.72       17.46
+ss_bcs_cold   -20.4     -25.38    -5.547    14.85       19.83       14.85
+ff_wcs_hot    -21.97    -23.79    -3.868    18.1        19.92       16.76
+sf_high_cold  -16.78    -15.84    1.269     18.05       17.11       17.11
+fs_low_cold   -20.84    -23.47    -2.876    17.97       20.59       17.97
+ss_wcs_hot    -21.95    -26.04    -6.258    15.69       19.78       15.69
 ============  ========  ========  ========  ==========  ==========  ============
 
 Budgets judged: h3_lead_db at least 0, h3_dbm at least -9, fund_sup_db at least 12, h2_sup_db at least 10.
@@ -98,12 +95,12 @@ stability
 ============  ==============  ===========  ============
 case          loop gain (dB)  unity (GHz)  margin (deg)
 ============  ==============  ===========  ============
-ff_low_hot    16.59           0.1043       85.12
-ss_bcs_cold   17.32           0.1221       81.67
-ff_wcs_hot    16.88           0.09276      83.97
-sf_high_cold  18.49           0.1206       83.27
+ff_low_hot    16.59           0.1043       85.11
+ss_bcs_cold   17.32           0.1221       81.66
+ff_wcs_hot    16.88           0.09275      83.96
+sf_high_cold  18.49           0.1206       83.26
 fs_low_cold   18.34           0.1116       79.87
-ss_wcs_hot    16.79           0.08841      81.11
+ss_wcs_hot    16.79           0.08841      81.1
 ============  ==============  ===========  ============
 
 Budgets judged: pm_deg at least 60.
@@ -116,23 +113,17 @@ core_current
 ============  ==============  ===============  ==============  =======
 case          IOUT at f (mA)  IOUT at 3f (mA)  f over 3f (dB)  V1 (mV)
 ============  ==============  ===============  ==============  =======
-ff_low_hot    0.9752          0.6492           3.535           452.6
-ss_bcs_cold   1.131           0.4542           7.923           432.4
-ff_wcs_hot    0.8835          0.6406           2.793           470.8
-sf_high_cold  1.416           0.8584           4.348           449.4
-fs_low_cold   1.024           0.6084           4.525           451.2
-ss_wcs_hot    0.9672          0.4839           6.015           472.5
+ff_low_hot    0.9325          0.7698           1.666           448.8
+ss_bcs_cold   1.201           0.7242           4.391           427.6
+ff_wcs_hot    0.8322          0.7311           1.125           466.7
+sf_high_cold  1.363           1.019            2.52            445.2
+fs_low_cold   0.9887          0.8289           1.532           446.6
+ss_wcs_hot    0.9599          0.7158           2.549           467.3
 ============  ==============  ===============  ==============  =======
 
 Budgets judged: iout_h3_ma at least 0.5, iout_h1_over_h3_db at most 3.
 
-- At ff_low_hot, iout_h1_over_h3_db is 3.535 against at most 3 (signal budget, stated at tt).
-- At ss_bcs_cold, iout_h3_ma is 0.4542 against at least 0.5 (signal budget, stated at tt).
-- At ss_bcs_cold, iout_h1_over_h3_db is 7.923 against at most 3 (signal budget, stated at tt).
-- At sf_high_cold, iout_h1_over_h3_db is 4.348 against at most 3 (signal budget, stated at tt).
-- At fs_low_cold, iout_h1_over_h3_db is 4.525 against at most 3 (signal budget, stated at tt).
-- At ss_wcs_hot, iout_h3_ma is 0.4839 against at least 0.5 (signal budget, stated at tt).
-- At ss_wcs_hot, iout_h1_over_h3_db is 6.015 against at most 3 (signal budget, stated at tt).
+- At ss_bcs_cold, iout_h1_over_h3_db is 4.391 against at most 3 (signal budget, stated at tt).
 
 input_return_loss
 ~~~~~~~~~~~~~~~~~
@@ -212,28 +203,28 @@ hpf_ac
 ============  ====================  ========================  ===============  ================
 case          Z at 3f, least (ohm)  chain at 3f, least (ohm)  Z(3f)/Z(f) (dB)  Z(3f)/Z(2f) (dB)
 ============  ====================  ========================  ===============  ================
-ff_low_hot    47.51                 111.7                     10.38            -1.739
-ss_bcs_cold   55.73                 115.8                     12.26            -0.2414
-ff_wcs_hot    47.41                 110.7                     9.995            -2.222
-sf_high_cold  43.68                 130.7                     10.12            -3.269
-fs_low_cold   51.48                 115.2                     11.27            -1.619
-ss_wcs_hot    56.03                 105.4                     11.2             -0.6156
+ff_low_hot    49.82                 117.2                     11.22            -0.6117
+ss_bcs_cold   59.11                 122.9                     13.2             1.071
+ff_wcs_hot    49.65                 115.9                     10.83            -1.114
+sf_high_cold  45.88                 137.3                     10.98            -2.022
+fs_low_cold   54.35                 121.6                     12.18            -0.3337
+ss_wcs_hot    58.92                 110.8                     12.07            0.538
 ============  ====================  ========================  ===============  ================
 
 Budgets judged: hpf_fund_ratio_min_db at least 16, hpf_second_ratio_min_db at least 2.
 
-- At ff_low_hot, hpf_fund_ratio_min_db is 10.38 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ff_low_hot, hpf_second_ratio_min_db is -1.739 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ss_bcs_cold, hpf_fund_ratio_min_db is 12.26 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ss_bcs_cold, hpf_second_ratio_min_db is -0.2414 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ff_wcs_hot, hpf_fund_ratio_min_db is 9.995 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ff_wcs_hot, hpf_second_ratio_min_db is -2.222 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At sf_high_cold, hpf_fund_ratio_min_db is 10.12 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At sf_high_cold, hpf_second_ratio_min_db is -3.269 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At fs_low_cold, hpf_fund_ratio_min_db is 11.27 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At fs_low_cold, hpf_second_ratio_min_db is -1.619 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ss_wcs_hot, hpf_fund_ratio_min_db is 11.2 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
-- At ss_wcs_hot, hpf_second_ratio_min_db is -0.6156 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ff_low_hot, hpf_fund_ratio_min_db is 11.22 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ff_low_hot, hpf_second_ratio_min_db is -0.6117 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ss_bcs_cold, hpf_fund_ratio_min_db is 13.2 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ss_bcs_cold, hpf_second_ratio_min_db is 1.071 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ff_wcs_hot, hpf_fund_ratio_min_db is 10.83 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ff_wcs_hot, hpf_second_ratio_min_db is -1.114 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At sf_high_cold, hpf_fund_ratio_min_db is 10.98 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At sf_high_cold, hpf_second_ratio_min_db is -2.022 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At fs_low_cold, hpf_fund_ratio_min_db is 12.18 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At fs_low_cold, hpf_second_ratio_min_db is -0.3337 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ss_wcs_hot, hpf_fund_ratio_min_db is 12.07 against at least 16 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
+- At ss_wcs_hot, hpf_second_ratio_min_db is 0.538 against at least 2 (tripler_hpf, at 1.9, 2.2 and 2.4 GHz).
 
 buffer_ac
 ~~~~~~~~~
@@ -241,12 +232,12 @@ buffer_ac
 ============  ============  ===============  ============  =============  ================
 case          current (mA)  least gain (dB)  input C (pF)  input R (ohm)  supply gain (dB)
 ============  ============  ===============  ============  =============  ================
-ff_low_hot    7.068         7.745            0.5449        194.9          -0.816
-ss_bcs_cold   4.663         6.688            0.494         209.3          -2.028
-ff_wcs_hot    6.738         7.738            0.5456        197            -0.6079
-sf_high_cold  9.569         9.81             0.6026        165.9          0.7229
-fs_low_cold   5.09          7.473            0.5272        193.9          -1.263
-ss_wcs_hot    4.59          5.841            0.47          236.9          -2.351
+ff_low_hot    7.068         7.745            0.5449        194.9          -0.8438
+ss_bcs_cold   4.663         6.688            0.494         209.3          -2.056
+ff_wcs_hot    6.738         7.738            0.5456        197            -0.637
+sf_high_cold  9.569         9.81             0.6026        165.9          0.6874
+fs_low_cold   5.09          7.473            0.5272        193.9          -1.293
+ss_wcs_hot    4.59          5.841            0.47          236.9          -2.377
 ============  ============  ===============  ============  =============  ================
 
 Budgets judged: buffer_current_ma at most 7.5, input_c_max_pf at most 0.6.
@@ -260,12 +251,12 @@ buffer_settle
 ============  ============  =================  ================
 case          BIN tau (ns)  error at 5 ns (%)  1% settling (ns)
 ============  ============  =================  ================
-ff_low_hot    0.9797        16.88              33.23
-ss_bcs_cold   0.6671        14.43              30.34
-ff_wcs_hot    1.09          16.54              34.4
-sf_high_cold  0.8011        15.31              32.18
-fs_low_cold   0.7359        14.52              32.36
-ss_wcs_hot    0.9616        13.63              34.21
+ff_low_hot    0.9799        16.88              33.23
+ss_bcs_cold   0.6659        14.43              30.34
+ff_wcs_hot    1.089         16.54              34.4
+sf_high_cold  0.8022        15.31              32.18
+fs_low_cold   0.7355        14.52              32.36
+ss_wcs_hot    0.9619        13.63              34.21
 ============  ============  =================  ================
 
 Budgets judged: bin_tau_ns at most 1.1.

@@ -79,6 +79,17 @@ def identify(run, report, commit):
     return repository, full, git(repository, "rev-parse", "--short", full).decode().strip()
 
 
+def outermost(numbers, least=None, greatest=None):
+    """The value furthest outside the row's limits; within them, the one nearest a limit."""
+    if not numbers:
+        return None
+    def excess(value):
+        beyond = [bound - value for bound in [least] if bound is not None]
+        beyond += [value - bound for bound in [greatest] if bound is not None]
+        return max(beyond) if beyond else 0.0
+    return max(numbers, key=excess)
+
+
 def configuration(repository, commit, name):
     """Rows, corners and pending reasons of signoff/NAME.toml and what it includes, at the commit."""
     rows, corners, queue = [], [], [f"signoff/{name}.toml"]
@@ -222,7 +233,7 @@ def electrical(rows, corners, pending, found, results, source, name, run_words):
                       if bench in MODEL_BENCHES else f"{source}, {name}"])
         if match[1] in ("missed", "not measured"):
             reason = pending.get(f"tripler:spec:{row['name']}") or pending.get(row["name"])
-            worst = min(numbers) if "min" in row else max(numbers) if numbers else None
+            worst = outermost(numbers, row.get("min"), row.get("max"))
             figure = f": {number(worst)} {unit} against {limit} {unit}" if match[1] == "missed" else ""
             notes.append(f"- ``{row['name']}``{' (stretch)' if match[2] else ''} is {match[1]}{figure}. "
                          + (f"On the pending list: {reason}." if reason else "It stands on no line of the pending list."))

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed twice before and during the first cut: once for ordinary operation,
 limits and budgets (R1 to R8), and once more for the combiner's conduction, the outer pair's
 timing and the DC level at IOUT (C1 to C3). The first cut was reviewed again before the core
-was drawn, for margins, layout, extraction and CI time (F1 to F7). Each finding below names its failing case as the
-reviewers worked it by hand, the fix made, and the run or test that covers it today. A
+was drawn, for margins, layout, extraction and CI time (F1 to F7). The drawn core and the
+model were reviewed in turn, with the plan for the next steps (G1 to G12). Each finding
+below names its failing case as the reviewers worked it by hand, the fix made, and the run
+or test that covers it today. A
 figure names its run and says whether the core was extracted; R and C rows are as they stood
 for the first cut, on the schematic.
 
@@ -152,10 +154,12 @@ for the first cut, on the schematic.
        3 fF per unit on bit 0 and 0.4 fF on bit 3, and bit 0 cannot be split.
      - serious
      - Bit 0 is two fingers, every bit k is k units of two fingers with drivers scaled alike,
-       and the layout adds dummy Metal3 on bits 1 to 3 to bring each to bit 0's 6.1 fF of
-       gate wiring per unit.
+       and the layout added dummy Metal3 on bits 1 to 3 to bring each to bit 0's 6.1 fF of
+       gate wiring per unit. The dummies were dropped for G12, and each cell's driver is now
+       sized for its own wiring.
      - ``bit_delay`` in the core's configuration (``make bit-delay``): the spread of the
-       bits' delays is at most 1.3 ps at ff_cold and 2.8 ps at ss_cold (Core layout, Bit delays). The
+       bits' delays is at most 3.9 ps at ff_cold and 5.6 ps at ss_cold, except the N fingers'
+       turn-off, where bit 0 trails bit 3 by 9.9 and 11.4 ps (Core layout, Bit delays). The
        trim bench's 16-code sweep at every corner.
    * - F5
      - The best code is 8 everywhere and the sweep is flat, so the trim has nothing to show.
@@ -178,3 +182,96 @@ for the first cut, on the schematic.
        wiring kept (the ``extracted`` key). The function bench runs at 0.53 CPU-s per
        simulated ns against 2.66 per finger.
      - The run time of every clean-clone CI run, recorded in the note Run time.
+   * - G1
+     - The trim scales the combiner's current and does not move its cut: the combiner's own
+       H3-H1 is -3.8, -2.7 and -3.5 dB at codes 0, 8 and 15 (tt, schematic core).
+     - serious
+     - Measured first: ``main`` prints ``combiner_cut_db`` and the trim bench the cut at
+       each code. The note Combiner cut works out that the skew between V2 and the outer
+       gates holds the cut under 0 dB at 1.2 V. Three attempts to raise it (a lower outer
+       overdrive, the outer gates lagged, a trim of V2's delay) either gave up about 3.3 dB
+       of third harmonic, which breaks ``h3_out`` at sf_hot, or lowered it (failure notes,
+       Combiner cut and trim). The narrow inner pair and its trim are kept, and the datasheet
+       names them as a departure.
+     - Row ``combiner_cut`` at every corner, open on the pending list with its figures.
+       The trim bench's cut at each code.
+   * - G2
+     - The layout spends the trim's range: the best code is 12 at tt and 15 at ss_cold with
+       the core extracted, against 4 and 5 on the schematic.
+     - serious
+     - The base is built from the bits' own NAND and NOR cell (8 units, enables tied on), so
+       that base and bits switch with one cell and one delay. The padding dummies are gone
+       and each cell's driver is sized for its own gate wiring.
+     - Row ``trim_centre`` at every corner: codes 3 to 12 except ss_cold (15, open on the
+       pending list). ``bit_delay``.
+   * - G3
+     - The fundamental keeps under 1 dB over its row at fs_hot (10.93 dB), and the stretch
+       row (14 dB at tt) is missed at 12.48 dB.
+     - serious
+     - The shared driver cell raised the suppression at code 8 and tt from 15.8 to 17.4 dB
+       (trim bench, core extracted), and the filter's inductor went from 1.2 to 1.15 nH,
+       trading 0.7 dB of third harmonic at sf_hot for 0.9 dB of suppression at fs_hot.
+     - Rows ``fund_sup`` and ``fund_sup_mismatch``, and the stretch row, now met.
+   * - G4
+     - The datasheet called the inner pair wider and the trim a cut-depth control, and did
+       not name the rppd termination as a departure.
+     - serious
+     - The datasheet and README describe the circuit as built, and the datasheet's section
+       Departures names each departure from the specification's description with its
+       measured reason.
+     - The datasheet, section Departures.
+   * - G5
+     - The model is shown at 2.2 GHz only, while the datasheet's band curves are the model's.
+     - moderate
+     - None yet.
+     - Listed as ``model_band_check`` on the pending list.
+   * - G6
+     - The two stretch rows read different frequencies.
+     - moderate
+     - ``main`` also prints ``fund_sup_code8_min_db``, the band's least suppression at code 8.
+     - ``main`` at every corner; the datasheet gives both figures.
+   * - G7
+     - ``make tripler`` on a new machine imports gdstk and klayout, which only ``.ci/run``
+       installed.
+     - moderate
+     - requirements.txt; ``make tripler`` and ``make test`` install from it first, and
+       ``.ci/run`` calls ``make test``.
+     - Every clean-clone run of ``.ci/run`` with an empty HOME.
+   * - G8
+     - Each drawn block adds CPU time to a run already near 134 of its 150 CPU-minutes.
+     - moderate
+     - Measured in every clean-clone run.
+     - The note Run time.
+   * - G9
+     - At 1.2 V the inner pair cannot be on with both outer devices saturated, so its width
+       cannot move the cut as in the technique paper.
+     - serious
+     - Confirmed by the note Combiner cut: the inner pair commutates, and because it is
+       narrower than the outer pair it clips the combiner's pulse. The two trims tried on
+       what sets the cut had no optimum inside the code range, so the trim stays on the inner
+       pair's width, now with one driver cell for the base and the bits.
+     - The note Combiner cut; the trim bench's cut at each code.
+   * - G10
+     - A wider inner pair widens the drivers, whose Miller load on V1 breaks the return loss.
+     - serious
+     - The inner pair is bounded by V1: a base of 8 units and 15 units of bits, 23 units at
+       code 15.
+     - Rows ``input_return_loss`` and ``input_return_loss_driven``; ``main`` gives both at
+       codes 0 and 15 at every corner (the 12 dB target is missed at code 15, listed as
+       ``margin_return_loss``).
+   * - G11
+     - With the outer pair setting the current, two unrelated replicas move IOUT's DC level
+       by 0.09 V at 1.08 V.
+     - serious
+     - The kept design does not let the outer pair set the current (the inner pair clips
+       it), and IOUT's DC level stays within the 0.05 VDD target. The single reference is
+       not built.
+     - ``main``'s ``iout_dc_min_frac`` and ``iout_dc_max_frac`` at every corner and sample.
+       Listed as ``outer_reference``.
+   * - G12
+     - The drawn schematic, the LVS reference, carries no wire capacitors, and padding the
+       gate wiring to 6.1 fF per unit ran the drivers near fanout 3.7.
+     - serious
+     - No padding. The drivers are sized for their wiring instead, which is 3.2 to 7.2 fF
+       per unit for bits 3 to 0 and 3.7 fF for the base, not the 2 fF aimed at.
+     - ``bit_delay``; the trim bench. Listed as ``gate_wiring``.

@@ -244,7 +244,9 @@ bench on the extracted core:
   16.9 dB). Kept: the sweep is within 1.2 dB from code 0 to 15 at every corner, and more of
   the inner pair is on at every code, for the third harmonic at the slow corners.
 
-``trim_centre`` stays open at ss_cold. The trim's span is small because the inner pair only
+With the filter's inductor then lowered to 1.15 nH (G3), the whole run at commit 43ab482
+gave best codes of 8 at tt, sf_hot and fs_hot, 6 at ff_cold and 15 at ss_cold, where code 8
+lies 0.14 dB under it. ``trim_centre`` stays open at ss_cold. The trim's span is small because the inner pair only
 clips the combiner's pulse (Combiner cut), and a sweep that flat puts its best code where
 a few tenths of a dB fall.
 

@@ -27,7 +27,8 @@ IMAGES = ROOT / "doc" / "img"
 DOCUMENT = ROOT / "doc" / "sweeps.rst"
 BEGIN, END = ".. model sweeps: begin", ".. model sweeps: end"
 FILES = {"power.csv": ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"],
-         "code_frequency.csv": ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]}
+         "code_frequency.csv": ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"],
+         "band_check.csv": ["corner", "f0_ghz", "code", "source", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]}
 
 
 # What the sweeps' figures follow: a change elsewhere (a document) leaves them as they were
@@ -108,8 +109,9 @@ def render(results, command, made):
     parts = [f"Made {made} by ``{command}`` (``make sweeps``). At each corner the model is fitted from block "
              "simulations in the same run (the core extracted, fingers merged back; the other blocks schematics), "
              "and the trim procedure picks the corner's code on the transistors. Every curve is the model's, "
-             "except the three transistor points at tt. Records: doc/sweeps/power.csv and "
-             "doc/sweeps/code_frequency.csv; plots: doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png."]
+             "except the three transistor points at tt and the band's ends at every corner. Records: "
+             "doc/sweeps/power.csv, doc/sweeps/code_frequency.csv and doc/sweeps/band_check.csv; plots: "
+             "doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png."]
     summary = []
     for corner, (rows, reason) in results.items():
         if rows is None:
@@ -136,6 +138,24 @@ def render(results, command, made):
                             "H3-H1 transistors (dB)", "H3-H1 model (dB)"], compared))
     else:
         parts.append("No transistor point of the power sweep ran at tt.")
+    ends = []
+    for corner, (rows, _) in results.items():
+        if rows is None:
+            continue
+        pairs = {}
+        for r in rows["band_check.csv"]:
+            pairs.setdefault(r[1], {})[r[3]] = r
+        for f0, pair in sorted(pairs.items()):
+            model, transistor = pair["model"], pair["transistor"]
+            ends.append([corner, f0, model[2], transistor[5], model[5], f"{float(model[5]) - float(transistor[5]):+.2f}",
+                         transistor[6], model[6]])
+    if ends:
+        worst = max(ends, key=lambda r: abs(float(r[5])))
+        parts.append("At the band's ends the model is compared with the whole tripler (transistors, core extracted) "
+                     f"at every corner, +3 dBm, at the picked code. The worst difference in H3 is {worst[5]} dB "
+                     f"({worst[0]}, {worst[1]} GHz):")
+        parts.append(table(["corner", "input (GHz)", "code", "H3 transistors (dBm)", "H3 model (dBm)",
+                            "model less transistors (dB)", "H3-H1 transistors (dB)", "H3-H1 model (dB)"], ends))
     failed = [corner for corner, (rows, _) in results.items() if rows is None]
     if failed:
         parts.append(f"The runs at {', '.join(failed)} failed; their rows in the records carry the reason.")
