@@ -59,8 +59,12 @@ The inner pair (4 to 19 units, 8 to 38 um of PMOS) is narrower than the outer pa
 of PMOS) and runs in triode, so it clips the pulse. The code therefore scales the pulse's
 height and, a little, its width. At tt on the schematic core, codes 0, 8 and 15 give H1 of
 0.54, 0.91 and 1.19 mA and H3 of 0.35, 0.67 and 0.79 mA, a cut of -3.8, -2.7 and -3.5 dB
-(the probed core current; design review G1). With the core extracted the trim bench gives
--6.0 dB at code 0, rising to -4.1 dB at code 8 and flat to code 15.
+(the probed core current; design review G1). With that core extracted the trim bench gave
+-6.0 dB at code 0, rising to -4.1 dB at code 8 and flat to code 15. With the base now 8
+units wide and built from the bits' cell, the clipping is lighter and the trim moves the
+cut less: -2.2 to -1.7 dB over the 16 codes at tt and -3.9 to -2.0 dB at ss_cold, and at
+the picked code -1.5 dB (sf_hot) to -3.3 dB (fs_hot), from ``trim`` and ``main`` in the
+clean-clone run at commit 43ab482, core extracted.
 
 Why the cut is not raised here
 ------------------------------

@@ -32,6 +32,7 @@ RETURN_LOSS = ["corner", "code", "f_ghz", "return_loss_db"]
 # doc/sweeps/, written by the model's sweeps
 POWER = ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"]
 CODE_FREQUENCY = ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
+BAND_CHECK = ["corner", "f0_ghz", "code", "source", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
 
 
 class RecordError(Exception):
@@ -135,7 +136,7 @@ class Context:
 
     def sweep(self, name, columns):
         path = self.sweeps / name
-        kind = "input-power" if name.startswith("power") else "code-by-frequency"
+        kind = {"power.csv": "input-power", "band_check.csv": "band-end"}.get(name, "code-by-frequency")
         return read(path, columns, comments=True, writer=f" (the model's {kind} sweep writes it)"), path
 
 
@@ -225,7 +226,20 @@ def h3_band(context):
                f"code-by-frequency sweep at the same code, from {made(model_path)}.")
     if failed:
         caption += f" The model failed at {failure_words(failed, 'GHz')}, marked x on the axis."
+    caption += " " + band_end_words(*context.sweep("band_check.csv", BAND_CHECK))
     return fig, caption
+
+
+def band_end_words(rows, path):
+    """The worst difference of the model from the transistors at the band's ends, as the sweeps record it."""
+    pairs = {}
+    for row in rows:
+        pairs.setdefault((row["corner"], row["f0_ghz"]), {})[row["source"]] = number(row, "h3_dbm", path)
+    if not pairs or any(set(pair) != {"model", "transistor"} for pair in pairs.values()):
+        raise RecordError(f"{shown(path)}: each corner and band end needs one model and one transistor row")
+    (corner, f0), pair = max(pairs.items(), key=lambda item: abs(item[1]["model"] - item[1]["transistor"]))
+    return (f"At 1.9 and 2.4 GHz the model differs from the transistors by {pair['model'] - pair['transistor']:+.2f} dB "
+            f"of H3 at worst ({corner}, {f0} GHz), from {made(path)}.")
 
 
 def trim_codes(context):

@@ -202,8 +202,9 @@ for the first cut, on the schematic.
      - The base is built from the bits' own NAND and NOR cell (8 units, enables tied on), so
        that base and bits switch with one cell and one delay. The padding dummies are gone
        and each cell's driver is sized for its own gate wiring.
-     - Row ``trim_centre`` at every corner: codes 3 to 12 except ss_cold (15, open on the
-       pending list). ``bit_delay``.
+     - Row ``trim_centre`` at every corner: codes 6 to 8 except ss_cold (15, open on the
+       pending list). ``bit_delay``. The note Core layout compares ``main`` and ``trim`` on
+       the schematic and extracted at tt and ss_cold: they still differ by 8 and 15 codes.
    * - G3
      - The fundamental keeps under 1 dB over its row at fs_hot (10.93 dB), and the stretch
        row (14 dB at tt) is missed at 12.48 dB.
@@ -223,8 +224,11 @@ for the first cut, on the schematic.
    * - G5
      - The model is shown at 2.2 GHz only, while the datasheet's band curves are the model's.
      - moderate
-     - None yet.
-     - Listed as ``model_band_check`` on the pending list.
+     - ``make sweeps`` runs the whole tripler at 1.9 and 2.4 GHz, +3 dBm, at each corner's
+       picked code beside the model, and the datasheet gives the worst difference beside
+       its band curves.
+     - doc/sweeps/band_check.csv and the Model sweeps record: -0.70 dB at worst (tt,
+       1.9 GHz), in the sweeps made at commit 2732e3c.
    * - G6
      - The two stretch rows read different frequencies.
      - moderate

@@ -78,6 +78,13 @@ halves the margin of the binding third-harmonic row at the band's low end; the c
 (ss_wcs_hot gave -8.71 dBm at 2.2 GHz) were not run with it. An inductor between 1.05 and
 1.2 nH would share the two margins, and needs the corners and crossings run again.
 
+Fix, later: once the base was built from the bits' cell (Combiner cut and trim), the suppression
+rose by about 1.5 dB at every corner, and ``main`` was run at the five corners and slow-hot
+with 1.1 and 1.15 nH (core extracted, not kept). 1.1 nH gave -9.06 dBm at sf_hot, 1.9 GHz,
+just under the -9 dBm margin; 1.15 nH gave -8.36 dBm there and 13.28 dB of suppression at
+fs_hot, and is kept. The stretch row reads 14.75 dB in the clean-clone run at 43ab482, and
+the crossings ran again with it (Crossings).
+
 **Filter ratios under budget.** The filter's impedance from IOUT at 3f over that at f, and
 at 3f over that at 2f, is 9.7 to 12.3 dB and -3.3 to -0.2 dB against 16 and 2 dB
 (``hpf_ac``, at the locked corners by ``make blocks`` and at the crossings). No attempt has
@@ -189,9 +196,10 @@ Combiner cut and trim
 The combiner's own cut (the note Combiner cut) stays under 0 dB at every corner. The first
 three entries are the attempts to raise it. Their figures come from development runs of
 core variants between the real input, bias, filter, buffer and decoupling blocks, on the
-schematic, at code 8, 2.2 GHz and +3 dBm unless stated; those runs are not kept. The
-present core gave a cut of -2.7 dB (tt) and -1.6 dB (ss_cold), and -10.2 dBm of third
-harmonic at sf_hot, 1.9 GHz, in the same runs.
+schematic, at code 8, 2.2 GHz and +3 dBm unless stated; those runs are not kept. The core
+as it stood before them (a base inverter of 4 units, the filter at 1.2 nH) gave a cut of
+-2.7 dB (tt) and -1.6 dB (ss_cold), and -10.2 dBm of third harmonic at sf_hot, 1.9 GHz, in
+the same runs.
 
 **Lower outer overdrive.** The outer pair's replica resistors were raised from 0.6 to 5
 times their value, the route of a trim on the replicas. The cut rose steadily with the
@@ -207,7 +215,7 @@ delays the outer gates towards V2, with the inner pair widened to 40 and 20 um (
 and 10 um) so that the outer pair sets the current. With 300 fF couplings the lag cost swing
 and the cut fell (-3.7 dB at 0 ohm to -6.6 dB at 600 ohm, tt). With 1.0 and 1.6 pF couplings
 the cut peaked at +1.2 dB (tt, 150 ohm) and +1.3 dB (ss_cold), with the third harmonic at
--6.4 and -8.1 dBm, 3.3 and 1.9 dB under the present core. With the outer pair also 1.4 times
+-6.4 and -8.1 dBm, 3.3 and 1.9 dB under the core before them. With the outer pair also 1.4 times
 wider, the driven return loss at 2.2 GHz, tt, was already down to 12.4 dB. An ideal delay in
 place of the rppd, which keeps the swing, bounds the approach: the best cut over 0 to 60 ps
 was -0.4 (tt), +1.8 (ss_cold), -2.9 (ff_cold), 0.0 (sf_hot) and -1.9 dB (fs_hot). Cause: the

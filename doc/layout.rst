@@ -61,3 +61,26 @@ ss_cold    88.8          91.3          95.5           82.0           3.3 / 5.6,
 The base and bits 1 to 3 turn their fingers on within 4 ps of each other. Bit 0, whose one
 unit carries the most wiring (7.2 fF), is the latest, and it trails by up to 11.4 ps only
 when its N fingers turn off, the edge after the combiner's current has moved to the P branch.
+
+Schematic against extraction
+----------------------------
+
+The schematic is the LVS reference and carries no wiring, so it shows what the layout moves.
+``signoff sim signoff/tripler.toml main trim --corner tt,ss_cold --schematic --samples 0``
+on commit 2732e3c against the clean-clone run at 43ab482 (the same circuit, core
+extracted):
+
+=========  ==========  ==========  ===================  ===================
+corner     best code,  best code,  least suppression,   least suppression,
+           schematic   extracted   schematic (dB)       extracted (dB)
+=========  ==========  ==========  ===================  ===================
+tt         0           8           15.28                14.75
+ss_cold    0           15          16.71                14.40
+=========  ==========  ==========  ===================  ===================
+
+On the schematic the trim sweep falls steadily from code 0 (17.9 to 16.3 dB at tt, 19.0 to
+17.0 dB at ss_cold, 2.2 GHz), while extracted it rises to a plateau. The gate wiring, 3.2
+to 7.2 fF per unit against about 3 fF of gate, slows the inner fingers' edges, and the
+slower fingers want more width. The two disagree by 8 and 15 codes and by 0.5 and 2.3 dB,
+against 2 codes and 1 dB asked of the drawing; this stays open with the gate wiring
+(``gate_wiring`` on the pending list).

@@ -2,7 +2,16 @@ Run time
 ========
 
 The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
-``time`` around it. The run at commit 71ab446 on 2026-12-23 (8 cores) ran both
+``time`` around it. The clean-clone run at commit 43ab482 on 2026-12-23 (8 cores, an empty
+HOME) ran both configurations whole with their three planted faults, with the base built from the bits'
+cell, the filter at 1.15 nH, the combiner's probe in ``main`` and ``trim`` and the untrimmed
+band in ``main``. It took 18 min 23 s of wall time and 103.2 CPU-minutes (102.4 user, 0.8
+system), against the 150 CPU-minute limit; the tripler's rows took 862 s and its two faults
+204 s. ``make crossings`` and, for part of the time, a schematic run of ``main`` and ``trim`` on four cores ran beside it. On a machine of 2 cores its
+103.2 CPU-minutes take about 52 minutes of wall time, inside CI's 120 minutes. A whole run of the working tree just before the filter's change, with nothing beside it,
+took 18 min 50 s and 111.6 CPU-minutes.
+
+The earlier runs follow. The run at commit 71ab446 on 2026-12-23 (8 cores) ran both
 configurations whole, with their three planted faults (one in the core's configuration, two
 in the tripler's), and took 16 min 12 s of wall time and 101.9 CPU-minutes (101.1 user,
 0.8 system), against the 150 CPU-minute limit. The run at commit 61a0635, which changed only

@@ -36,34 +36,30 @@ Method
 Findings
 --------
 
-From the run recorded under Figures, with the core extracted from its layout:
+From the run recorded under Figures, with the core extracted from its layout (the base
+built from the bits' cell, the filter at 1.15 nH):
 
-- The code picked at 27 C is 12 at tt, sf_hot and fs_hot, 15 at ss_cold and 8 at
-  ff_cold. At every corner it is the code that the main bench picked at the corner's own
-  temperature in the whole run at commit c6d4a72, so at these corners a code set at room
-  temperature is the code that a pick at the extreme would have set.
-- Holding the code costs at most 0.05 dB of H3-H1 (fs_hot at -20 C, where code 14 is
-  best), against the 1 dB that the specification allows the procedure's own pick. At
-  85 C the held code is the best code or within 0.02 dB of it at every corner.
+- The code picked at 27 C is 8 at tt, ff_cold, sf_hot and fs_hot and 12 at ss_cold, the
+  codes that the main bench picked at each corner's own temperature in the clean-clone run
+  at commit 43ab482.
+- Holding the code costs at most 0.07 dB of H3-H1 (ss_cold at 85 C, where code 15 is best),
+  against the 1 dB that the specification allows the procedure's own pick. At every other
+  corner and temperature the held code is the best code or within 0.01 dB of it.
 - Temperature shifts the whole sweep and hardly moves its peak. From -20 to 85 C the held
-  code's H3-H1 falls by 1.4 dB (ss_cold) to 2.4 dB (ff_cold) and its H3 by 2.0 to 2.2 dB;
-  at each hold temperature the best code stays on the plateau from code 8 up, where the
-  held code lies.
-- No held code misses a limit of the specification. The least H3-H1 is 13.41 dB and the
-  least H3 -6.01 dBm, both at ss_cold taken to 85 C (slow MOS, 1.08 V, wcs passives):
-  3.4 dB above the 10 dB limit and 6.0 dB above -12 dBm, at 2.2 GHz. The project's own
-  slow-hot row covers the band's low end in that case (-8.13 dBm at 1.9 GHz input in the
-  whole run).
-- The code matters most where the slow corner is hot: at ss_cold, 85 C, code 0 gives
-  9.65 dB, under 10 dB, and the sweep still rises at code 15, as at the slow crossings
-  of the trim record (Findings). A code held at 15 from 27 C keeps 13.41 dB there.
+  code's H3-H1 falls by 1.2 dB (ss_cold) to 2.5 dB (ff_cold) and its H3 by 2.0 to 2.1 dB.
+- No held code misses a limit of the specification. The least H3-H1 is 15.93 dB (ss_cold
+  at 85 C) and the least H3 -5.33 dBm (sf_hot at 85 C), at 2.2 GHz. The project's own
+  slow-hot row covers the band's low end in the slow, hot case (-7.52 dBm at 1.9 GHz input
+  in the whole run).
+- The sweep at ss_cold still rises to code 15 at both ends of the range, as at the slow
+  crossings of the trim record; code 0 gives 14.35 dB there at 85 C, well over 10 dB.
 
 Figures
 -------
 
 .. temperature hold: begin
 
-The figures below come from one run made on 2026-12-23 by ``python3 doc/temperature_hold.py --out build/signoff/temperature_hold -j 3``, which calls ``signoff sim signoff/tripler.toml temperature_hold --corner tt,ss_cold,ff_cold,sf_hot,fs_hot --at temp=27 --out build/signoff/temperature_hold -j 3``, at commit 2761daf. The core is simulated from its extracted layout, fingers merged back (make extract); the other blocks are schematics with estimated wiring. The run took 36.8 CPU-minutes and 14.9 minutes of wall time. Each corner keeps its process, supply and passives; the code is picked at 27 C and held at the other temperatures. The same rows are in doc/sweeps/temperature_hold.csv.
+The figures below come from one run made on 2026-12-23 by ``python3 doc/temperature_hold.py --out build/signoff/temperature_hold -j 3``, which calls ``signoff sim signoff/tripler.toml temperature_hold --corner tt,ss_cold,ff_cold,sf_hot,fs_hot --at temp=27 --out build/signoff/temperature_hold -j 3``, at commit 2732e3c with uncommitted changes to signoff/pending. The core is simulated from its extracted layout, fingers merged back (make extract); the other blocks are schematics with estimated wiring. The run took 32.2 CPU-minutes and 12.9 minutes of wall time. Each corner keeps its process, supply and passives; the code is picked at 27 C and held at the other temperatures. The same rows are in doc/sweeps/temperature_hold.csv.
 
 =======  ===  =======  ============  ========================
 corner   MOS  VDD (V)  own temp (C)  passives (res, cap, hbt)
@@ -78,42 +74,42 @@ fs_hot   fs   1.32     85            bcs, wcs, bcs
 =======  ========  =========  ========  ===============  =========  ===============  =========
 corner   temp (C)  held code  H3 (dBm)  H3-H1 held (dB)  best code  H3-H1 best (dB)  loss (dB)
 =======  ========  =========  ========  ===============  =========  ===============  =========
-tt       -20       12         -0.24     16.68            15         16.69            0.02
-tt       27        12         -1.11     15.87
-tt       85        12         -2.39     14.87            12         14.87            0.00
-ss_cold  -20       15         -3.99     14.85            15         14.85            0.00
-ss_cold  27        15         -4.83     14.15
-ss_cold  85        15         -6.01     13.41            15         13.41            0.00
-ff_cold  -20       8          1.29      17.46            12         17.46            0.00
-ff_cold  27        8          0.42      16.41
-ff_cold  85        8          -0.84     15.02            8          15.02            0.00
-sf_hot   -20       12         -3.34     17.08            15         17.11            0.04
-sf_hot   27        12         -4.13     16.27
-sf_hot   85        12         -5.34     15.32            15         15.34            0.01
-fs_hot   -20       12         1.52      16.46            14         16.51            0.05
-fs_hot   27        12         0.61      15.41
-fs_hot   85        12         -0.66     14.14            12         14.14            0.00
+tt       -20       8          -0.31     18.73            8          18.73            0.00
+tt       27        8          -1.19     17.92
+tt       85        8          -2.45     16.90            8          16.90            0.00
+ss_cold  -20       12         -3.28     17.11            15         17.12            0.01
+ss_cold  27        12         -4.08     16.53
+ss_cold  85        12         -5.25     15.93            15         16.00            0.07
+ff_cold  -20       8          1.67      19.23            6          19.24            0.01
+ff_cold  27        8          0.85      18.13
+ff_cold  85        8          -0.31     16.69            3          16.69            0.00
+sf_hot   -20       8          -3.25     19.11            8          19.11            0.00
+sf_hot   27        8          -4.08     18.27
+sf_hot   85        8          -5.33     17.29            8          17.29            0.00
+fs_hot   -20       8          1.36      18.69            8          18.69            0.00
+fs_hot   27        8          0.48      17.63
+fs_hot   85        8          -0.73     16.34            8          16.34            0.00
 =======  ========  =========  ========  ===============  =========  ===============  =========
 
 At 27 C the held code is the procedure's pick, captured alone after 25 ns; at -20 and 85 C the figures come from one run stepping the 16 codes, 10 ns dwell and 16 periods each, and the loss is the best code's H3-H1 less the held code's.
 
-15 of 15 cases ran. The held code's H3-H1 is least at ss_cold, 85 C (13.41 dB), and its H3 at ss_cold, 85 C (-6.01 dBm). Holding the code costs at most 0.05 dB of H3-H1 against the best code (fs_hot, -20 C). The held code meets H3-H1 of at least 10 dB and H3 of at least -12 dBm in every case that ran (2.2 GHz only).
+15 of 15 cases ran. The held code's H3-H1 is least at ss_cold, 85 C (15.93 dB), and its H3 at sf_hot, 85 C (-5.33 dBm). Holding the code costs at most 0.07 dB of H3-H1 against the best code (ss_cold, 85 C). The held code meets H3-H1 of at least 10 dB and H3 of at least -12 dBm in every case that ran (2.2 GHz only).
 
 H3-H1 (dB) at each code of the stepped runs, 10 ns dwell after each code change:
 
 =======  ========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 corner   temp (C)  0      1      2      3      4      5      6      7      8      9      10     11     12     13     14     15
 =======  ========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -20       14.61  15.19  15.35  15.87  15.80  15.95  16.19  16.38  16.54  16.53  16.48  16.55  16.68  16.62  16.69  16.69
-tt       85        12.55  13.21  13.45  14.02  13.99  14.16  14.42  14.62  14.78  14.76  14.70  14.76  14.87  14.79  14.84  14.82
-ss_cold  -20       11.26  12.15  12.49  13.14  13.25  13.59  13.81  14.11  14.29  14.42  14.44  14.58  14.68  14.72  14.78  14.85
-ss_cold  85        9.65   10.52  10.85  11.56  11.63  11.98  12.25  12.59  12.81  12.93  12.93  13.09  13.22  13.26  13.33  13.41
-ff_cold  -20       15.64  16.14  16.35  16.78  16.80  16.92  17.17  17.30  17.46  17.41  17.38  17.38  17.46  17.35  17.37  17.28
-ff_cold  85        13.25  13.81  14.06  14.51  14.51  14.61  14.81  14.91  15.02  14.94  14.85  14.83  14.88  14.75  14.74  14.65
-sf_hot   -20       14.35  15.06  15.31  15.91  15.92  16.16  16.42  16.67  16.86  16.90  16.87  16.96  17.08  17.05  17.10  17.11
-sf_hot   85        12.37  13.14  13.47  14.10  14.14  14.39  14.68  14.93  15.13  15.16  15.12  15.21  15.32  15.28  15.33  15.34
-fs_hot   -20       14.11  14.68  14.85  15.38  15.32  15.49  15.78  16.00  16.20  16.21  16.20  16.30  16.46  16.42  16.51  16.51
-fs_hot   85        11.94  12.56  12.79  13.34  13.29  13.45  13.72  13.91  14.06  14.04  13.97  14.03  14.14  14.06  14.10  14.08
+tt       -20       18.30  18.35  18.40  18.60  18.50  18.45  18.65  18.67  18.73  18.61  18.54  18.52  18.57  18.42  18.44  18.36
+tt       85        16.27  16.37  16.46  16.70  16.62  16.59  16.81  16.86  16.90  16.78  16.71  16.71  16.79  16.63  16.67  16.60
+ss_cold  -20       15.97  16.18  16.25  16.62  16.46  16.53  16.81  16.99  16.98  16.95  16.89  16.96  17.11  17.05  17.12  17.12
+ss_cold  85        14.35  14.59  14.73  15.14  15.04  15.13  15.47  15.68  15.69  15.67  15.64  15.74  15.93  15.86  15.97  16.00
+ff_cold  -20       19.00  19.02  19.11  19.24  19.21  19.10  19.24  19.18  19.23  19.03  18.95  18.88  18.86  18.64  18.63  18.50
+ff_cold  85        16.43  16.47  16.55  16.69  16.63  16.53  16.69  16.66  16.69  16.50  16.41  16.35  16.38  16.17  16.18  16.06
+sf_hot   -20       18.38  18.55  18.64  18.93  18.82  18.82  19.03  19.09  19.11  19.01  18.93  18.91  18.95  18.81  18.80  18.71
+sf_hot   85        16.31  16.52  16.66  16.97  16.91  16.92  17.17  17.27  17.29  17.20  17.14  17.16  17.23  17.10  17.14  17.08
+fs_hot   -20       17.94  18.02  18.12  18.37  18.34  18.32  18.57  18.61  18.69  18.57  18.54  18.53  18.58  18.41  18.45  18.36
+fs_hot   85        15.68  15.77  15.87  16.11  16.05  16.01  16.25  16.30  16.34  16.20  16.14  16.14  16.21  16.04  16.09  16.01
 =======  ========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. image:: img/temperature_hold.png
