@@ -43,20 +43,22 @@ degrees at 2.2 GHz. With the window moved by phi the notched square loses its cu
 At the measured skew the first lobe of each half never forms, because the outer gate is
 already near its cut-off when the inner pair turns on and the drain node pd (or nd) must
 first fall from the rail. What is left is one pulse of current at the end of each window,
-where V1 has crossed mid-rail and the outer gate has swung back past its bias: about 3 mA
-of peak P current at tt, the outer pair's quiescent current. Alternating pulses of width d
-give
+where V1 has crossed mid-rail and the outer gate has swung back past its bias. With the
+inner pair widened so that it does not clip (a development run at tt), that pulse peaks at
+about 3 mA of P current, the outer pair's quiescent current, and is about 63 degrees wide.
+Alternating pulses of width d give
 
     H3 / H1 = sin(3d/2) / (3 sin(d/2))
 
-which never exceeds 0 dB and is -3.9 dB for the 63-degree pulses seen at tt. The skew, not
-the overdrive or the inner width, holds the cut below 0 dB.
+which never exceeds 0 dB and is -3.9 dB at 63 degrees, against -3.7 dB in that run. The
+skew, not the overdrive or the inner width, holds the cut below 0 dB.
 
 What the inner pair's width moves
 ---------------------------------
 
-The inner pair (4 to 19 units, 8 to 38 um of PMOS) is narrower than the outer pair (150 um
-of PMOS) and runs in triode, so it clips the pulse. The code therefore scales the pulse's
+The inner pair (4 to 19 units, 8 to 38 um of PMOS, in the core before this work; 8 to 23
+units now) is narrower than the outer pair (150 um of PMOS) and runs in triode, so it clips
+the pulse. The code therefore scales the pulse's
 height and, a little, its width. At tt on the schematic core, codes 0, 8 and 15 give H1 of
 0.54, 0.91 and 1.19 mA and H3 of 0.35, 0.67 and 0.79 mA, a cut of -3.8, -2.7 and -3.5 dB
 (the probed core current; design review G1). With that core extracted the trim bench gave
@@ -70,15 +72,18 @@ Why the cut is not raised here
 ------------------------------
 
 Lining the outer gates up with V2 moves the gate's swing away from the window's end, so the
-late pulse shrinks before a first lobe forms: with the outer gates' drive delayed by 30 ps
-(an ideal delay, with the inner pair widened to 40 and 20 um so that it does not clip, in
-a development run at tt) the peak P current fell from 3.1 to 2.3 mA
+late pulse shrinks before a first lobe forms. With the outer gates' drive delayed by 30 ps
+(an ideal delay, in the same development run) the peak P current fell from 3.1 to 2.3 mA
 and the third harmonic of the combiner's current from 0.76 to 0.49 mA, while the cut rose
-from -3.7 to -0.4 dB. The failure notes (Combiner cut and trim) give the three attempts: a lower outer overdrive,
+from -3.7 to -0.4 dB.
+
+The failure notes (Combiner cut and trim) give the three attempts: a lower outer overdrive,
 the outer gates lagged behind V2, and a trim of V2's delay. The first two gained cut only
 by giving up about 3.3 dB of third harmonic. At sf_hot, 1.9 GHz, code 8 on the schematic,
 the lower overdrive took the output from -10.2 to -13.5 dBm, below the -12 dBm of
-``h3_out``. The third lowered the cut over its whole range. Keeping the third harmonic at a deeper cut would take a wider outer pair, in proportion to
-the third harmonic lost. Its couplings load V1 in proportion too, and V1's budget is about
-0.6 pF for 12 dB of return loss at the termination's 49.8 to 60.5 ohm, against 0.32 to 0.39
-pF now. The design keeps the narrow inner pair and its trim, and ``combiner_cut`` stays open.
+``h3_out``. The third lowered the cut over its whole range. Keeping the third harmonic at a
+deeper cut would take a wider outer pair, in proportion to the third harmonic lost. Its
+couplings load V1 in proportion too, and V1's budget is about 0.6 pF for 12 dB of return
+loss at the termination's 49.8 to 60.5 ohm, against 0.32 to 0.39 pF over the codes for the
+core before its base grew to 8 units. The design keeps the narrow inner pair and its trim,
+and ``combiner_cut`` stays open.
