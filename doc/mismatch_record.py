@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from records import between, figures, run_days, table
+from records import figures, renew, run_days, table
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "mismatch_record.rst"
@@ -102,8 +102,7 @@ def main():
     cases = [(f"{corner} sample {sample}", outcome(spec / f"{corner}_sample_{sample}")) for sample in range(1, SAMPLES + 1)]
     block, failed = render(corner, nominal, cases, record.read_text().split("\n", 1)[0],
                            run_days(list(spec.glob("*/command.log"))))
-    text = DOCUMENT.read_text() if DOCUMENT.exists() else f"Mismatch record\n===============\n\n{BEGIN}\n{END}\n"
-    DOCUMENT.write_text(between(text, BEGIN, END, f"\n{block}\n", DOCUMENT))
+    renew(DOCUMENT, "Mismatch record", BEGIN, END, block)
     print(f"wrote {DOCUMENT.relative_to(ROOT)}: {SAMPLES - failed} of {SAMPLES} samples ran")
     if failed:
         sys.exit(1)

@@ -18,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from records import between, commit_words, table
+from records import commit_words, renew, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_cold", "sf_hot", "fs_hot")
@@ -199,8 +199,7 @@ def main():
     plot_code_frequency(read_rows(SWEEPS / "code_frequency.csv"), picked, IMAGES / "sweeps_code_frequency.png")
 
     block, failed = render(results, line, made)
-    text = DOCUMENT.read_text() if DOCUMENT.exists() else f"Model sweeps\n============\n\n{BEGIN}\n{END}\n"
-    DOCUMENT.write_text(between(text, BEGIN, END, f"\n{block}\n", DOCUMENT))
+    renew(DOCUMENT, "Model sweeps", BEGIN, END, block)
     print(f"wrote doc/sweeps and {DOCUMENT.relative_to(ROOT)}: {len(CORNERS) - failed} of {len(CORNERS)} corners ran")
     if failed:
         sys.exit(1)

@@ -32,6 +32,12 @@ def between(text, begin, end, block, where):
     return f"{head}{begin}\n{block}\n{end}{rest.split(end, 1)[1]}"
 
 
+def renew(document, title, begin, end, block):
+    """Write block between the markers of document, made with its title if it is new."""
+    text = document.read_text() if document.exists() else f"{title}\n{'=' * len(title)}\n\n{begin}\n{end}\n"
+    document.write_text(between(text, begin, end, f"\n{block}\n", document))
+
+
 def run_days(logs):
     """'on DAY' or 'from DAY to DAY' of the logs' last changes."""
     stamps = [log.stat().st_mtime for log in logs]
