@@ -9,7 +9,10 @@ band in ``main``. It took 18 min 23 s of wall time and 103.2 CPU-minutes (102.4 
 system), against the 150 CPU-minute limit; the tripler's rows took 862 s and its two faults
 204 s. ``make crossings`` and, for part of the time, a schematic run of ``main`` and ``trim`` on four cores ran beside it. On a machine of 2 cores its
 103.2 CPU-minutes take about 52 minutes of wall time, inside CI's 120 minutes. A whole run of the working tree just before the filter's change, with nothing beside it,
-took 18 min 50 s and 111.6 CPU-minutes.
+took 18 min 50 s and 111.6 CPU-minutes. The clean-clone run at commit 7098857, whose
+changes since 43ab482 are records, documents and scripts outside CI, gave the same verdicts
+and the same table of figures in 17 min 31 s and 104.7 CPU-minutes (103.9 user, 0.8
+system), with nothing else of the project running.
 
 The earlier runs follow. The run at commit 71ab446 on 2026-12-23 (8 cores) ran both
 configurations whole, with their three planted faults (one in the core's configuration, two

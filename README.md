@@ -64,7 +64,9 @@ The tables here and under Model come from the clean-clone run of `.ci/run` at co
 SIGNOFF OPEN, and the three planted faults were caught. Every binding row of the
 specification is met, and so are both stretch rows, which gate nothing. The last three rows
 are the project's own: the slow-hot case, and the combiner's own cut and the trim's centre,
-which are missed and stand with the other open items in `signoff/pending`.
+which are missed and stand with the other open items in `signoff/pending`. The clean-clone run at
+7098857, after records and documents only, gave the same table (17 min 31 s, 104.7
+CPU-minutes on 8 cores).
 
 ![Output spectrum at tt](doc/img/ds_spectrum_tt.png)
 ![Third harmonic over the band, transistors and model](doc/img/ds_h3_band.png)
