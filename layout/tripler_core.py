@@ -211,7 +211,6 @@ def build():
     taps = {"VDD": "ntap1", "VSS": "ptap1"}
 
     inner = {s: fingers[s].format(k=CELLS[0]) for s in (1, -1)}
-    tie = {1: "VDD", -1: "VSS"}   # the base's enables, on each side's near rail
 
     # PCELLS
     keys = set()
