@@ -1,10 +1,17 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/tripler.toml
 CORE := signoff/tripler_core.toml
 RUN := build/signoff/tripler
-GDS := build/gds/tripler_core.gds
-MERGED := build/extracted/tripler_core_merged.spice
 OSDI := build/osdi/tripler.osdi
+
+# every leaf block is drawn by its own script in layout/ and signed off by signoff/BLOCK.toml;
+# those with transistors are simulated from their netlists with fingers merged back
+DRAWN := tripler_input tripler_bias tripler_core tripler_core_passives tripler_hpf tripler_buffer tripler_decap
+WITH_MOS := tripler_bias tripler_core tripler_buffer tripler_decap
+GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(WITH_MOS:%=build/extracted/%_merged.spice)
+CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
 
 .PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
 
@@ -23,19 +30,19 @@ test: deps
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# CORE LAYOUT AND ITS EXTRACTION
+# LAYOUT AND EXTRACTION
 layout: $(GDS)
 
-$(GDS): layout/tripler_core.py netlist/tripler_core.spice
-	$(PYTHON) layout/tripler_core.py
+build/gds/%.gds: layout/%.py layout/kit.py netlist/%.spice
+	$(PYTHON) $<
 
-extract: $(MERGED)
+extract: $(GDS) $(MERGED)
 
-# Magic's netlist has one device per finger; an empty core_netlist lets signoff extract it
-# before the merged netlist that the configurations name exists
-$(MERGED): $(GDS) layout/merge_fingers.py
-	signoff extract -D core_netlist= $(CORE) tripler_core
-	$(PYTHON) layout/merge_fingers.py
+# Magic's netlist has one device per finger; an empty merged lets signoff extract it before
+# the merged netlist that the configurations name exists
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract -D merged= signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py $*
 
 # THE BEHAVIOURAL MODEL, compiled from source
 model: $(OSDI)
@@ -44,10 +51,19 @@ $(OSDI): veriloga/tripler.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# The configurations run side by side, each into its own build/signoff/NAME; each one's log
+# and time are printed after all have ended, and any that failed fails the target.
 signoff: extract model
 	@echo "pending:"; sed 's/^/  /' signoff/pending
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "$$name: %e s wall, %U s user, %S s system" -o build/logs/$$name.time \
+	        signoff run $$config > build/logs/$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; done; \
+	echo "time per configuration:"; cat build/logs/*.time; exit $$status
 
 # sg13_lv tables at every corner
 tables:
@@ -63,7 +79,7 @@ readme:
 	$(PYTHON) doc/results_table.py $(RUN) README.md
 
 layout-png: $(GDS)
-	$(PYTHON) layout/tripler_core.py --png doc/img/tripler_core_layout.png
+	for block in $(DRAWN); do $(PYTHON) layout/$$block.py --out build/gds/$$block.gds --png doc/img/$${block}_layout.png || exit 1; done
 
 # outside CI: block benches at the crossings, and the trim over mismatch samples and two crossings
 crossings: extract

@@ -6,8 +6,9 @@ tripler at code 8, 2.2 GHz, +3 dBm available
 .include netlist/tripler_input.spice
 .include netlist/tripler_bias.spice
 .include netlist/tripler_core_passives.spice
+.include netlist/tripler_core.spice
 .include netlist/tripler_hpf.spice
-.include models/inductor.spice
+.include netlist/tripler_inductor.spice
 .include netlist/tripler_buffer.spice
 .include netlist/tripler_decap.spice
 .include netlist/tripler.spice

@@ -1,4 +1,5 @@
 * buffer loop gain, double injection at the gate side of Rfb
+.include netlist/tripler.spice
 
 * SUPPLY
 Vdd vsup 0 {vdd}
@@ -25,27 +26,31 @@ XCORE V1 IOUT T0 T1 T2 T3 GN GP VDD 0 tripler_core
 XCOREP V1 IOUT T0 T1 T2 T3 GN GP VBN VBP VDD 0 tripler_core_passives
 
 * FILTER, BUFFER, LOAD
-XHPF IOUT BIN 0 tripler_hpf
-XBUF BIN RFOUT VBPB VDD 0 tripler_buffer
+XHPF IOUT BIN MIDDLE 0 tripler_hpf
+XL MIDDLE 0 tripler_inductor
+XBUF BIN FEEDBACK RFOUT VBPB VDD 0 tripler_buffer
 Rload RFOUT 0 50
+XWIRES RFIN V1 GN GP IOUT MIDDLE BIN RFOUT VBN VBP VBPB 0 tripler_wires
 
 * CURRENT INJECTION
-* The voltage injection is the buffer's own zero-volt probe, between Rfb (y) and the gates (x)
+* The voltage injection is a zero-volt probe between the buffer's FEEDBACK port, Rfb's gate
+* end (y), and BIN, the gates (x), which the top joins directly
+VPROBE FEEDBACK BIN 0
 Iinject 0 BIN dc 0 ac 0
 
 .control
 op
 
 * VOLTAGE INJECTION
-alter v.xbuf.vprobe acmag = 1
+alter vprobe acmag = 1
 ac dec 40 1e6 1e11
-let tv = -v(xbuf.feedback)/v(bin)
+let tv = -v(feedback)/v(bin)
 
 * CURRENT INJECTION
-alter v.xbuf.vprobe acmag = 0
+alter vprobe acmag = 0
 alter iinject acmag = 1
 ac dec 40 1e6 1e11
-let iy = -i(v.xbuf.vprobe)
+let iy = -i(vprobe)
 let ix = 1 - iy
 let ti = iy/ix
 

@@ -5,10 +5,10 @@ from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build/extracted/tripler_core.spice"
-MERGED = ROOT / "build/extracted/tripler_core_merged.spice"
+EXTRACTED = ROOT / "build/extracted"
 
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
+PASSIVE = re.compile(r"(cap_cmim|rppd|rhigh|rsil)$", re.I)
 SCALE = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15"}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 SUMMED = ("w", "as", "ad", "ps", "pd")
@@ -72,6 +72,12 @@ def finger(number, words):
     return model, params["l"], gate, bulk, drain, source, int(ng), {key: params[key] for key in SUMMED}
 
 
+def passive(words):
+    """Whether a card is a kit capacitor or resistor, which has no fingers and is kept as it is."""
+    model = next((words[i - 1] for i, word in enumerate(words) if "=" in word), words[-1])
+    return bool(PASSIVE.match(model))
+
+
 def merge(text):
     """The netlist with fingers merged; also (fingers, devices, dummies dropped, capacitors)."""
     lines, fingers, capacitors = [], [], 0
@@ -84,6 +90,8 @@ def merge(text):
                 raise MergeError(f"line {number}: a capacitor needs two nodes and a value: {card}")
             value(words[3], f"line {number}")
             capacitors += 1
+            lines.append(card)
+        elif words[0][0] in "xX" and passive(words):
             lines.append(card)
         elif words[0][0] in "xX":
             if not fingers:
@@ -126,9 +134,14 @@ def merge(text):
 
 def main():
     parser = argparse.ArgumentParser(description="Merge an extracted netlist's fingers back into one device each.")
-    parser.add_argument("source", nargs="?", default=str(SOURCE))
-    parser.add_argument("merged", nargs="?", default=str(MERGED))
+    parser.add_argument("source", nargs="?", default="tripler_core",
+                        help="Magic's netlist, or a cell's name for build/extracted/CELL.spice")
+    parser.add_argument("merged", nargs="?", help="default: CELL_merged.spice beside it")
     args = parser.parse_args()
+    if not args.source.endswith(".spice"):
+        args.source = str(EXTRACTED / f"{args.source}.spice")
+    if args.merged is None:
+        args.merged = args.source.removesuffix(".spice") + "_merged.spice"
     try:
         text, (fingers, devices, dropped, capacitors) = merge(Path(args.source).read_text())
     except (MergeError, OSError) as error:

@@ -30,9 +30,4 @@ XR3 VBPB VSS VSS rppd w=1u l=9.1u b=0                     ; 2.4 kohm, 141 uA at 
 XM3 VBPB VBPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0 ad=0   ; 71 uA/um, MP8 mirrors it 60:1
 XC3 VBPB VDD cap_cmim w=36.5u l=36.5u                     ; 2 pF filter to VDD; MP8 scales replica noise by its ratio
 
-* WIRE ESTIMATES
-Cwire_vbn VBN VSS 10f                                     ; wire estimate
-Cwire_vbp VBP VSS 10f                                     ; wire estimate
-Cwire_vbpb VBPB VSS 10f                                   ; wire estimate
-
 .ends tripler_bias

@@ -1,4 +1,4 @@
-.subckt tripler_buffer IN RFOUT VBPB VDD VSS
+.subckt tripler_buffer IN FEEDBACK RFOUT VBPB VDD VSS
 
 * GAIN DEVICES
 * Wider devices raise the gain but lower BIN's transimpedance faster: the Miller current
@@ -8,10 +8,9 @@ XMN7 OUTN IN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24       ; 5 um fingers, 61 
 XMP8 OUTN PGATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=120   ; 1 um fingers like the VBPB replica, 61 uA/um
 
 * SELF BIAS
-* VPROBE is a zero-volt probe, a wire when drawn. The stability bench injects through it
-* to break the loop at the gate side of Rfb.
+* Rfb's gate end is the port FEEDBACK, which the top joins to IN; the stability bench breaks
+* the loop there with its own probe.
 XRFB OUTN FEEDBACK VSS rppd w=1u l=17u                       ; 4.4 kohm, BIN tau under 1.1 ns at every corner
-VPROBE FEEDBACK IN 0
 
 * PMOS GATE COUPLING
 XC5 IN PGATE cap_cmim w=30u l=30u                            ; 1.35 pF, 0.81 of IN reaches MP8's gate at 6.6 GHz
@@ -21,13 +20,4 @@ XRB VBPB PGATE VSS rppd w=1u l=19.2u                         ; 5 kohm, PGATE tau
 * A smaller C4 adds lag at OUTN, which costs both gain and input resistance
 XC4 OUTN RFOUT cap_cmim w=68u l=68u                          ; 6.9 pF, 3.5 ohm at 6.6 GHz
 
-* PLATE PARASITICS (ESTIMATES)
-CP5 PGATE VSS 12f                                            ; bottom plate of C5
-CP4 RFOUT VSS 42f                                            ; bottom plate of C4, swamped by the 50 ohm load
-
-* WIRE ESTIMATES
-CW1 IN VSS 10f
-CW2 OUTN VSS 20f
-CW3 PGATE VSS 5f
-CW4 RFOUT VSS 10f
 .ends tripler_buffer

@@ -22,9 +22,4 @@ XTIE1 T1 VSS VSS rhigh w=0.5u l=18.4u
 XTIE2 T2 VSS VSS rhigh w=0.5u l=18.4u
 XTIE3 VDD T3 VSS rhigh w=0.5u l=18.4u
 
-* WIRE ESTIMATES
-* From the plates and resistor heads to the drawn core's pins
-CW1 GN VSS 5f
-CW2 GP VSS 5f
-CW3 IOUT VSS 10f
 .ends tripler_core_passives

@@ -24,7 +24,7 @@ SKIP = 0.1e-9               # after each step, past the code's and the amplitude
 NOMINAL_WEIGHT = 4.0        # the nominal condition's weight in the combiner's fit
 STEP = 1e-12                # the capture's grid
 
-# The drawn values the filter's fit starts from (netlist/tripler_hpf.spice, models/inductor.spice)
+# The drawn values the filter's fit starts from (netlist/tripler_hpf.spice, netlist/tripler_inductor.spice)
 FILTER_START = {"c2": 2.17e-12, "l1": 1.2e-9, "r_l1": 2 * math.pi * 6.6e9 * 1.2e-9 / 8, "c3": 1.26e-12,
                 "c_mid": 43e-15, "c_iout": 10e-15, "c_bin": 10e-15}
 # The buffer's output coupling and RFOUT's plate and wire (netlist/tripler_buffer.spice)

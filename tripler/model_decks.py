@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .capture import SUPPLY, _environment, source_amplitude, trim_sources
+from .capture import ROOT, SUPPLY, _environment, source_amplitude, trim_sources
 
 EDGE = 20e-12               # amplitude and code steps
 
@@ -84,8 +84,10 @@ def characterisation_deck(path, codes, conditions, warmup=20e-9, dwell=3e-9, inj
              "XCORE V1 IOUTC T0 T1 T2 T3 GN GP VDD 0 tripler_core",
              "XCOREP V1 IOUTC T0 T1 T2 T3 GN GP VBN VBP VDD 0 tripler_core_passives",
              "VPIO IOUTC IOUT 0",
-             "XHPF IOUT BIN 0 tripler_hpf",
-             "XBUFFER BIN RFOUT VBPB VDD 0 tripler_buffer",
+             "XHPF IOUT BIN MIDDLE 0 tripler_hpf",
+             "XL MIDDLE 0 tripler_inductor",
+             "XBUFFER BIN BIN RFOUT VBPB VDD 0 tripler_buffer",
+             "XWIRES RFIN V1 GN GP IOUT MIDDLE BIN RFOUT VBN VBP VBPB 0 tripler_wires",
              "XDECAP1 VDD 0 tripler_decap",
              "XDECAP2 VDD 0 tripler_decap",
              "* TEST TONES INTO IOUT",
@@ -102,7 +104,9 @@ def characterisation_deck(path, codes, conditions, warmup=20e-9, dwell=3e-9, inj
 
 
 def _includes(header, netlist):
-    return [f".include {header or _environment('SIGNOFF_HEADER')}", f".include {netlist or _environment('SIGNOFF_NETLIST')}"]
+    # the top's file also holds the wires between blocks
+    return [f".include {header or _environment('SIGNOFF_HEADER')}", f".include {netlist or _environment('SIGNOFF_NETLIST')}",
+            f".include {ROOT / 'netlist' / 'tripler.spice'}"]
 
 
 def small_signal_deck(path, start=1e9, stop=10e9, points=37, header=None, netlist=None):
@@ -113,7 +117,10 @@ def small_signal_deck(path, start=1e9, stop=10e9, points=37, header=None, netlis
     so that its self-bias sets BIN's DC, and it drives 50 ohm.
     """
     ports = [("in", "XIN{k} P1{k} P2{k} VDD 0 tripler_input", ("0", "{vdd/2}")),
-             ("hpf", "XHPF{k} P1{k} P2{k} 0 tripler_hpf", ("0", "0"))]
+             ("hpf", "XHPF{k} P1{k} P2{k} M{k} 0 tripler_hpf\nXL{k} M{k} 0 tripler_inductor", ("0", "0"))]
+    # the wires between blocks as the top loads them, each counted once: BIN's with the filter
+    wires = {"in": "XW{k} P1{k} P2{k} 0 0 0 0 0 0 0 0 0 0 tripler_wires",
+             "hpf": "XW{k} 0 0 0 0 P1{k} M{k} P2{k} 0 0 0 0 0 tripler_wires"}
     lines = ["* small-signal sweeps of the input block, the filter and the buffer for the model's fit",
              *_includes(header, netlist),
              "Vdd VDD 0 {vdd}",
@@ -121,7 +128,7 @@ def small_signal_deck(path, start=1e9, stop=10e9, points=37, header=None, netlis
     saves = []
     for name, instance, levels in ports:
         for k, driven in ((f"{name}a", 1), (f"{name}b", 2)):
-            lines.append(instance.format(k=k))
+            lines += [instance.format(k=k), wires[name].format(k=k)]
             for port in (1, 2):
                 ac = " AC 1" if port == driven else ""
                 lines.append(f"VP{port}{k} P{port}{k} 0 DC {levels[port - 1]}{ac}")
@@ -130,8 +137,9 @@ def small_signal_deck(path, start=1e9, stop=10e9, points=37, header=None, netlis
               "VBUF SRC 0 DC 0 AC 1",
               "CBIG SRC BSENSE 1n",
               "VSENSE BSENSE BIN 0",
-              "XBUF BIN RFOUT VBPB VDD 0 tripler_buffer",
-              "RLOAD RFOUT 0 50"]
+              "XBUF BIN BIN RFOUT VBPB VDD 0 tripler_buffer",
+              "RLOAD RFOUT 0 50",
+              "XW 0 0 0 0 0 0 0 RFOUT 0 0 0 0 tripler_wires"]
     saves += ["i(VSENSE)", "v(BIN)", "v(RFOUT)"]
     columns = " ".join(f"real({probe}) imag({probe})" for probe in saves)
     lines += [".control",

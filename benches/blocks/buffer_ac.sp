@@ -1,4 +1,5 @@
 * buffer gain, current, input admittance and supply gain
+.include netlist/tripler.spice
 
 * SUPPLY
 Vdd vsup 0 {vdd} ac 0
@@ -17,10 +18,12 @@ Rout IOUT 0 600
 
 * FILTER, BUFFER, LOAD
 * Vsupply and Vinput are probes for the buffer's current and input admittance
-XHPF IOUT FILTERED 0 tripler_hpf
+XHPF IOUT FILTERED MIDDLE 0 tripler_hpf
+XL MIDDLE 0 tripler_inductor
 Vinput FILTERED BIN 0
 Vsupply VDD VDDBUFFER 0
-XBUF BIN RFOUT VBPB VDDBUFFER 0 tripler_buffer
+XBUF BIN BIN RFOUT VBPB VDDBUFFER 0 tripler_buffer
+XWIRES 0 0 0 0 IOUT MIDDLE BIN RFOUT VBN VBP VBPB 0 tripler_wires
 Rload RFOUT 0 50
 
 .control

@@ -1,4 +1,5 @@
 * BIN bias settling after a current step
+.include netlist/tripler.spice
 
 * SUPPLY
 Vdd vsup 0 {vdd}
@@ -16,8 +17,10 @@ Cout IOUT 0 0.25p
 Rout IOUT 0 600
 
 * FILTER, BUFFER, LOAD
-XHPF IOUT BIN 0 tripler_hpf
-XBUF BIN RFOUT VBPB VDD 0 tripler_buffer
+XHPF IOUT BIN MIDDLE 0 tripler_hpf
+XL MIDDLE 0 tripler_inductor
+XBUF BIN BIN RFOUT VBPB VDD 0 tripler_buffer
+XWIRES 0 0 0 0 IOUT MIDDLE BIN RFOUT VBN VBP VBPB 0 tripler_wires
 Rload RFOUT 0 50
 
 * STEP

@@ -1,5 +1,6 @@
 tripler_core output current into the real filter, code 8, 2.2 GHz, +3 dBm available
 .param freq=2.2e9
+.include netlist/tripler.spice
 
 * SUPPLY
 Vdd vsup 0 {vdd}
@@ -22,8 +23,10 @@ XCOREP V1 IOUT T0 T1 T2 T3 GN GP VBN VBP VDD 0 tripler_core_passives
 
 * The zero-volt source reads the current that the combiner drives into the filter
 Vsense IOUT FILTER 0
-XHPF FILTER BIN 0 tripler_hpf
-XBUFFER BIN RFOUT VBPB VDD 0 tripler_buffer
+XHPF FILTER BIN MIDDLE 0 tripler_hpf
+XL MIDDLE 0 tripler_inductor
+XBUFFER BIN BIN RFOUT VBPB VDD 0 tripler_buffer
+XWIRES RFIN V1 GN GP IOUT MIDDLE BIN RFOUT VBN VBP VBPB 0 tripler_wires
 Rload RFOUT 0 50
 
 .save i(Vsense) v(V1)

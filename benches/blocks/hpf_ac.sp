@@ -1,4 +1,5 @@
 * filter transimpedance from IOUT to BIN, loaded by the buffer
+.include netlist/tripler.spice
 
 * SUPPLY
 Vdd vsup 0 {vdd}
@@ -20,8 +21,10 @@ Cout IOUT 0 0.25p
 Rout IOUT 0 600
 
 * FILTER, BUFFER, LOAD
-XHPF IOUT BIN 0 tripler_hpf
-XBUF BIN RFOUT VBPB VDD 0 tripler_buffer
+XHPF IOUT BIN MIDDLE 0 tripler_hpf
+XL MIDDLE 0 tripler_inductor
+XBUF BIN BIN RFOUT VBPB VDD 0 tripler_buffer
+XWIRES 0 0 0 0 IOUT MIDDLE BIN RFOUT 0 0 VBPB 0 tripler_wires
 Rload RFOUT 0 50
 
 .control
