@@ -261,7 +261,7 @@ best code sits above the centre. Over the 10 mismatch samples at tt the best cod
 14 or 15, with code 8 at most 0.17 dB under the best. At the slow crossings ss_bcs_cold and
 ss_wcs_hot the best code is 15, the top of the range, and code 0 gives 7.75 dB at
 ss_bcs_cold, so there the pick matters (Trim record, Findings). The architecture places the
-best code within 2 to 13 at every corner and crossing, and this stands open (see Open
+best code within 3 to 12 at every corner and crossing, and this stands open (see Open
 items).
 
 Behavioural model

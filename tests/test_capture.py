@@ -129,7 +129,8 @@ def test_procedure_fails_without_top(project, capsys):
 TOP = """\
 .subckt tripler RFIN RFOUT T0 T1 T2 T3 VDD VSS
 XCORE V1 IOUT T0 T1 T2 T3 GN GP VDD VSS tripler_core
-XHPF IOUT BIN VSS tripler_hpf
+XHPF IOUT BIN MIDDLE VSS tripler_hpf
+XL MIDDLE VSS tripler_inductor
 .ends tripler
 """
 
@@ -138,7 +139,7 @@ def test_probed_top_puts_the_probe_between_core_and_filter(project):
     (project / "netlist" / "tripler.spice").write_text(TOP)
     text = capture.probed_top(project / "run").read_text()
     assert "Vcombiner IOUT IOUT_FILTER 0" in text
-    assert "XHPF IOUT_FILTER BIN VSS tripler_hpf" in text
+    assert "XHPF IOUT_FILTER BIN MIDDLE VSS tripler_hpf" in text
     assert "XCORE V1 IOUT T0" in text
 
 
@@ -149,6 +150,6 @@ def test_probed_top_refuses_a_top_without_the_filter_on_iout(project):
 
 
 def test_probed_top_refuses_two_filters(project):
-    (project / "netlist" / "tripler.spice").write_text(TOP.replace(".ends", "XHPF IOUT BIN2 VSS tripler_hpf\n.ends"))
+    (project / "netlist" / "tripler.spice").write_text(TOP.replace(".ends", "XHPF IOUT BIN2 MIDDLE2 VSS tripler_hpf\n.ends"))
     with pytest.raises(SimulationError, match="2 filter instances"):
         capture.probed_top(project / "run")
