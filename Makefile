@@ -13,7 +13,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(WITH_MOS:%=build/extracted/%_merged.spice)
 CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
 
-.PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
+.PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-cost layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
 
 # the packages the project imports, from requirements.txt
 deps:
@@ -77,6 +77,11 @@ blocks: extract
 # README results table, from the last whole run
 readme:
 	$(PYTHON) doc/results_table.py $(RUN) README.md
+
+# outside CI: every row on the schematic, beside the last whole run with every block extracted
+SCHEMATIC_RUN := build/signoff/tripler.schematic
+layout-cost: model
+	$(PYTHON) doc/layout_cost.py --run $(SCHEMATIC_RUN) $(RUN) README.md
 
 layout-png: $(GDS)
 	for block in $(DRAWN); do $(PYTHON) layout/$$block.py --out build/gds/$$block.gds --png doc/img/$${block}_layout.png || exit 1; done

@@ -26,6 +26,7 @@ TEXT = 25
 # level 6 is TopMetal1 and its cut TopVia1; its own size and enclosure
 CUT = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 CUT_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42}
+ARRAY_SPACE = 0.29
 ENCLOSE = {1: 0.06, 2: 0.06, 3: 0.06, 4: 0.06, 5: 0.1, 6: 0.42}
 
 
@@ -84,13 +85,19 @@ def via(cell, low, high, x0, y0, x1, y1):
         size, space, margin = CUT[level], CUT_SPACE[level], max(ENCLOSE[level], ENCLOSE[level + 1])
         columns = int((x1 - x0 - 2 * margin + space) // (size + space))
         rows = int((y1 - y0 - 2 * margin + space) // (size + space))
+        if level < 5 and rows > 3 and columns > 3:
+            # arrays over 3 by 3 need the wider space in one direction (V1.b1 to V4.b1)
+            space_x = ARRAY_SPACE
+            columns = int((x1 - x0 - 2 * margin + space_x) // (size + space_x))
+        else:
+            space_x = space
         if columns < 1 or rows < 1:
             raise ValueError(f"a via from metal {level} at ({x0}, {y0}) is too small for one cut")
-        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        left = (x0 + x1 - columns * size - (columns - 1) * space_x) / 2
         bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
         for i in range(columns):
             for j in range(rows):
-                x, y = left + i * (size + space), bottom + j * (size + space)
+                x, y = left + i * (size + space_x), bottom + j * (size + space)
                 rect(cell, VIA[level], x, y, x + size, y + size)
 
 

@@ -91,6 +91,12 @@ def merge(text):
             value(words[3], f"line {number}")
             capacitors += 1
             lines.append(card)
+        elif words[0][0] in "rR":
+            # signoff ties each resistor body's floating node to ground through a huge resistor
+            if len(words) != 4:
+                raise MergeError(f"line {number}: a resistor needs two nodes and a value: {card}")
+            value(words[3], f"line {number}")
+            lines.append(card)
         elif words[0][0] in "xX" and passive(words):
             lines.append(card)
         elif words[0][0] in "xX":

@@ -72,9 +72,11 @@ def test_device_with_multiplier_fails(tmp_path):
 def test_kit_passives_are_kept_as_they_are(tmp_path):
     source = tmp_path / "with_passives.spice"
     source.write_text((CASES / "fingers.spice").read_text().replace(
-        "Cw0", "X6 A Z VSS rppd w=1u l=7.7u b=0\nX7 Y Z cap_cmim l=14.2u w=14.2u\nCw0"))
+        "Cw0", "X6 A Z VSS rppd w=1u l=7.7u b=0\nX7 Y Z cap_cmim l=14.2u w=14.2u\nCw0").replace(
+        ".ends", "Rfloat0 body_6 0 1e15\n.ends"))
     result, merged = merge(source, tmp_path)
     assert result.returncode == 0, result.stderr
     text = merged.read_text()
     assert "X6 A Z VSS rppd w=1u l=7.7u b=0" in text and "X7 Y Z cap_cmim l=14.2u w=14.2u" in text
+    assert "Rfloat0 body_6 0 1e15" in text
     assert set(devices(merged)) >= {("A", "VSS"), ("A", "VDD"), ("Y", "VSS")}
