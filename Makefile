@@ -71,8 +71,13 @@ tables:
 
 # block benches at every corner, budgets of the architecture
 BLOCKS := core_current input_return_loss decap_impedance bias_operating_point bias_startup hpf_ac buffer_ac buffer_settle
+# bias_operating_point reads the replicas' currents by device name, which the merged
+# extraction renumbers, so it runs on the schematic
 blocks: extract
-	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench || exit 1; done
+	for bench in $(BLOCKS); do \
+	    if [ $$bench = bias_operating_point ]; then schematic=--schematic; else schematic=; fi; \
+	    signoff sim $(CONFIG) $$bench $$schematic || exit 1; \
+	done
 
 # README results table, from the last whole run
 readme:
