@@ -361,7 +361,7 @@ estimated wiring, so the macro has no outline yet and RFIN and RFOUT have no dra
 The P stack lies above IOUT and the N stack below, mirror-symmetric about it. The base's
 and each trim bit's fingers are split in two halves about the centre line, with dummies at
 the row ends, and V1 reaches every driver along Metal4 and one Metal3 spine. The core is DRC clean and matches its
-schematic in LVS (Core layout).
+schematic in LVS (Layout).
 
 .. layout: begin
 
@@ -415,7 +415,7 @@ open is on the pending list (signoff/pending):
 - Parts of the combiner work not built: a trim that moves the combiner's cut through a peak
   (``combiner_trim``), the outer currents from one reference (``outer_reference``; IOUT's DC
   level stays within its 0.05 VDD target without it), gate wiring near 2 fF per unit
-  (``gate_wiring``), with schematic and extraction 8 to 15 codes apart (Core layout).
+  (``gate_wiring``), with schematic and extraction 8 to 15 codes apart (Layout).
 - Budgets of the architecture, which are design targets rather than limits, stand missed:
   the filter's impedance ratios (``hpf_ratio_budget``), 12 dB of return loss at code 15
   (``margin_return_loss``, 11.4 dB at ff_cold) and the budgets stated at tt that the

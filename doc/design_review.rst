@@ -159,7 +159,7 @@ for the first cut, on the schematic.
        sized for its own wiring.
      - ``bit_delay`` in the core's configuration (``make bit-delay``): the spread of the
        bits' delays is at most 3.9 ps at ff_cold and 5.6 ps at ss_cold, except the N fingers'
-       turn-off, where bit 0 trails bit 3 by 9.9 and 11.4 ps (Core layout, Bit delays). The
+       turn-off, where bit 0 trails bit 3 by 9.9 and 11.4 ps (Layout, Bit delays). The
        trim bench's 16-code sweep at every corner.
    * - F5
      - The best code is 8 everywhere and the sweep is flat, so the trim has nothing to show.
@@ -203,7 +203,7 @@ for the first cut, on the schematic.
        that base and bits switch with one cell and one delay. The padding dummies are gone
        and each cell's driver is sized for its own gate wiring.
      - Row ``trim_centre`` at every corner: codes 6 to 8 except ss_cold (15, open on the
-       pending list). ``bit_delay``. The note Core layout compares ``main`` and ``trim`` on
+       pending list). ``bit_delay``. The note Layout compares ``main`` and ``trim`` on
        the schematic and extracted at tt and ss_cold: they still differ by 8 and 15 codes.
    * - G3
      - The fundamental keeps under 1 dB over its row at fs_hot (10.93 dB), and the stretch

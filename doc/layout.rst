@@ -1,17 +1,92 @@
-Core layout
-===========
+Layout
+======
+
+Every leaf block of the tripler is drawn except the filter's inductor, for which the kit has
+no model. Each block has a short script in layout/ that makes its devices from the kit's
+PCells one at a time through layout/kit.py (KLayout's Python module), then places, wires and
+labels them with gdstk into build/gds/BLOCK.gds; ``make layout`` builds them all from
+source. Each block is signed off on its own by signoff/BLOCK.toml (kind analog): the kit's
+DRC, the LVS match, a C-only extraction and the main function at the five corners with that
+block extracted and the rest as schematics. The top (netlist/tripler.spice) stays a
+schematic that wires the extracted leaves, with the wires between blocks as estimates of
+their own (tripler_wires) until the macro's assembly extracts them.
+
+Blocks
+------
+
+Areas and wiring capacitance are signoff's figures (``BLOCK.area_um2``, ``BLOCK.wiring_fF``)
+from the run of every configuration made on 2026-12-23 at commit 7ab1e19 (the run named in
+the README's results); every block ended SIGNOFF PASS there.
+
+======================  =========  ==========  ====================================================
+block                   area (um2)  wiring (fF) placement and matching
+======================  =========  ==========  ====================================================
+tripler_input           16869      197         C1's four tiles in a 2 by 2 square on one Metal5
+                                               bottom plate (RFIN, west edge); the top plates
+                                               joined on TopMetal1 and taken east as V1, toward
+                                               the core; R1 and R2 as a mirrored column with
+                                               their V1 ends meeting
+tripler_core            2707       449         see Core below
+tripler_core_passives   1619       45          the two 300 fF couplings mirrored about the core's
+                                               centre line, each 20 kohm feed along its plate,
+                                               the IOUT divider as a mirrored pair meeting on the
+                                               centre line, the four pin ties in rows
+tripler_hpf             3003       40          C2 and C3 side by side, their Metal5 bottom plates
+                                               joined as MIDDLE between them
+tripler_buffer          7086       167         MN7 (one row of 24 fingers of 5 um) and MP8 (five
+                                               rows of 24 fingers of 1 um) mirrored about common
+                                               OUTN bars; Rfb and RB beside them, C5 under them,
+                                               C4 beside them with its bottom plate on RFOUT
+tripler_bias            4639       86          each replica at the end of its own rppd, each
+                                               filter capacitor next to it on its rail
+tripler_decap           12450      1445        32 tiles of 200 um (40 fingers of 5 by 1 um), 20 on
+                                               VDD and 12 behind the rsil damping resistor,
+                                               mirrored in pairs about shared gate bars, with a
+                                               substrate tap row between pairs
+======================  =========  ==========  ====================================================
+
+The top places two decoupling blocks, so the drawn leaves take 60,800 um2. The inductor
+(1.15 nH) is not drawn; a spiral of that value on the top metals is about 150 um across,
+about 44,000 um2 with its keep-out, which brings the macro near 0.105 mm2 before the wiring
+between blocks. The technique paper's tripler measures 250 by 320 um, 0.08 mm2 without its
+pads (section IV), in a 1.8 V process; here the decoupling against the supply feed (two
+blocks, 0.025 mm2) and C1 (0.017 mm2) take the most.
+
+.. image:: img/tripler_input_layout.png
+.. image:: img/tripler_buffer_layout.png
+.. image:: img/tripler_bias_layout.png
+.. image:: img/tripler_decap_layout.png
+
+Extraction of the leaf blocks
+-----------------------------
+
+The blocks with transistors (bias, buffer, decoupling and the core) are simulated from
+Magic's netlist with each schematic device's fingers, and the decoupling's tiles, merged
+back into one instance by layout/merge_fingers.py, which keeps every wiring capacitor and
+the resistor bodies' ties; the passive blocks from Magic's own netlist. C1's bottom plates
+put 124 fF on RFIN (the schematic had estimated 160 fF) and V1 carries 21 fF inside the
+block.
+
+An extracted netlist sets the kit model's ``pre_layout=0``, which drops the model's estimate
+of the gate's outer fringe capacitance and shortens its overlap, on the understanding that
+extraction supplies them; Magic supplies little of it inside a device. The buffer's input
+capacitance reads 0.45 pF extracted against 0.56 pF on the schematic (``buffer_ac`` at tt)
+and 0.61 pF with ``pre_layout=1`` on the same extracted netlist, so the layout's own wiring
+adds about 50 fF. The filter was tuned against the schematic's figure; the whole run is
+judged on the extraction as signoff makes it. One decoupling block extracts to 78.6 pF
+against 80.5 pF on the schematic, and its in-band impedance rises from 0.78 to 0.80 ohm.
+
+Core
+----
 
 The drawn core holds the input drivers, the combiner and its trim fingers, 60 sg13_lv
-transistors (netlist/tripler_core.spice). Its couplings, DC feeds, IOUT divider and pin ties
-stay undrawn in tripler_core_passives. ``make layout`` runs layout/tripler_core.py, which
-reads the device sizes from the schematic, makes each device from the kit's PCells one at a
-time through KLayout's Python module, and places, wires and labels them with gdstk into
-build/gds/tripler_core.gds. The cell is 85.9 by 31.5 um.
+transistors (netlist/tripler_core.spice). layout/tripler_core.py reads the device sizes from
+the schematic. The cell is 85.9 by 31.5 um.
 
 .. image:: img/tripler_core_layout.png
 
 Floor plan
-----------
+~~~~~~~~~~
 
 - The P stack (MP3 and the inner P fingers) lies above IOUT and the N stack below,
   mirror-symmetric about IOUT.
@@ -28,7 +103,7 @@ Floor plan
   labelled on metal in the top cell.
 
 Checks and extraction
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 signoff/tripler_core.toml (kind analog) runs the kit's DRC, the LVS match and a C-only
 extraction, and judges the main function with the core extracted at every corner.
@@ -39,7 +114,7 @@ runs at the schematic's rate (0.53 CPU-s per simulated ns on the function bench,
 2.66 per finger) and follows the kit's model, which scales the fringe capacitance by ng.
 
 Bit delays
-----------
+~~~~~~~~~~
 
 ``make bit-delay`` runs ``bit_delay`` on the extracted core at ff_cold and ss_cold: the
 whole tripler at code 15, +3 dBm at 2.2 GHz, and the delay from V1 crossing VDD/2 to each
@@ -63,7 +138,7 @@ unit carries the most wiring (7.2 fF), is the latest, and it trails by up to 11.
 when its N fingers turn off, the edge after the combiner's current has moved to the P branch.
 
 Schematic against extraction
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The schematic is the LVS reference and carries no wiring, so it shows what the layout moves.
 ``signoff sim signoff/tripler.toml main trim --corner tt,ss_cold --schematic --samples 0``

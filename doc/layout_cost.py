@@ -25,9 +25,8 @@ BENCHES = ("function", "main", "trim", "pm", "startup", "stability", "model")
 def rows():
     """{name: (about, min, max)} of every row of the configuration and its locked include."""
     config = tomllib.loads(CONFIG.read_text())
-    specs = list(config.get("spec", []))
-    if "include" in config:
-        specs += tomllib.loads((ROOT / config["include"]).read_text()).get("spec", [])
+    specs = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) if "include" in config else []
+    specs += config.get("spec", [])
     return {spec["name"]: (spec.get("about", spec["name"]), spec.get("min"), spec.get("max")) for spec in specs}
 
 

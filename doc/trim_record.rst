@@ -27,7 +27,7 @@ built from the bits' cell, the filter at 1.15 nH):
   code held at 8 would lose at most 0.07 dB on these samples.
 - The steps are not all monotonic: the carries from code 3 to 4 and from 8 to 9 lose 0.05
   to 0.14 dB on every part, and code 12 stands 0.05 to 0.14 dB above codes 11 and 13. The
-  LSB's fingers (bit 0) still switch up to 11 ps later than the others (Core layout, Bit
+  LSB's fingers (bit 0) still switch up to 11 ps later than the others (Layout, Bit
   delays).
 - Process moves the peak where mismatch does not. At both slow crossings the sweep rises to
   the top of the range: the best code is 15, 0.45 dB (ss_bcs_cold) and 0.31 dB (ss_wcs_hot)

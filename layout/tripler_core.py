@@ -1,19 +1,11 @@
 import argparse
 import math
-import os
 import re
-import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
-if not os.environ.get("PDK_ROOT"):
-    sys.exit("tripler_core.py: PDK_ROOT is not set; it names the folder that holds the ihp-sg13g2 kit")
-KIT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import klayout.db as kdb  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import pcell, picture
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist/tripler_core.spice"
@@ -68,24 +60,15 @@ def _union(boxes):
 
 
 def pcells(wanted):
-    """{key: Variant} for keys (model, w, ng), each made by the kit's PCell one at a time."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    names = {}
+    """{key: Variant} for keys (model, w, ng), each made by the kit's PCell."""
+    made = {}
     for model, w, ng in wanted:
-        params = {"w": f"{w:.3f}u", "l": "0.13u", "ng": str(ng)} if ng else {"w": f"{w:.3f}u", "l": f"{TAP[model]}u"}
-        cell = layout.create_cell(model.split("_")[-1] if ng else model, "SG13_dev", params)
-        static = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
-        static.name = names[model, w, ng] = f"{model}_w{w:g}_ng{ng}".replace(".", "p")
-    for cell in list(layout.each_cell()):
-        if cell.name not in names.values():
-            cell.delete()
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "devices.gds")
-        layout.write(path)
-        library = gdstk.read_gds(path, unit=1e-6)
-    cells = {cell.name: cell for cell in library.cells}
-    return {key: Variant(cells[name]) for key, name in names.items()}
+        if ng:
+            cell = pcell(model.split("_")[-1], w=f"{w:.3f}u", l="0.13u", ng=str(ng))
+        else:
+            cell = pcell(model, w=f"{w:.3f}u", l=f"{TAP[model]}u")
+        made[model, w, ng] = Variant(cell)
+    return made
 
 
 TAP = {"ntap1": 1.0, "ptap1": 0.78}  # tap heights; ntap1 at 1 um for NBL.a
@@ -490,22 +473,6 @@ def build():
     return library
 
 
-def picture(gds, png):
-    """The layout as a small PNG, drawn by KLayout's own viewer without a display."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.add_missing_layers()
-    for layer in view.each_layer():
-        layer.visible = layer.source_layer not in (51, 63)   # the PCells' own markers and texts
-    view.zoom_fit()
-    view.save_image(str(png), 1200, 540)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(GDS))
@@ -515,7 +482,7 @@ def main():
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
     if args.png:
-        picture(args.out, args.png)
+        picture(args.out, args.png, (1200, 540))
 
 
 if __name__ == "__main__":
