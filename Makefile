@@ -11,7 +11,6 @@ DRAWN := tripler_input tripler_bias tripler_core tripler_core_passives tripler_h
 WITH_MOS := tripler_bias tripler_core tripler_buffer tripler_decap
 GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(WITH_MOS:%=build/extracted/%_merged.spice)
-CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
 
 .PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-cost layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
 
@@ -51,19 +50,23 @@ $(OSDI): veriloga/tripler.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The configurations run side by side, each into its own build/signoff/NAME; each one's log
-# and time are printed after all have ended, and any that failed fails the target.
+# The tripler's configuration takes every core; beside it the drawn blocks' configurations run
+# one after another on two, so they fill the cores that its long benches leave idle at its
+# end. Each one's log and time are printed after all have ended, and any that failed fails
+# the target.
+BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 signoff: extract model
 	@echo "pending:"; sed 's/^/  /' signoff/pending
-	@mkdir -p build/logs; pids=(); \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
+	@mkdir -p build/logs; \
+	run() { name=$$(basename $$1 .toml); \
 	    /usr/bin/time -f "$$name: %e s wall, %U s user, %S s system" -o build/logs/$$name.time \
-	        signoff run $$config > build/logs/$$name.log 2>&1 & pids+=($$!); \
-	done; \
-	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; done; \
-	echo "time per configuration:"; cat build/logs/*.time; exit $$status
+	        signoff run $${@:2} $$1 > build/logs/$$name.log 2>&1; }; \
+	run $(CONFIG) & tripler=$$!; \
+	( status=0; for config in $(BLOCK_CONFIGS); do run $$config -j 2 || status=1; done; exit $$status ) & blocks=$$!; \
+	status=0; wait $$tripler || status=1; wait $$blocks || status=1; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "time per configuration:"; for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/logs/$$(basename $$config .toml).time; done; \
+	exit $$status
 
 # sg13_lv tables at every corner
 tables:

@@ -123,7 +123,7 @@ class Context:
         if missing := [key for key in ("config", "commit", "day") if not facts.get(key)] + [
                 key for key in ("extracted",) if key not in facts]:
             raise RecordError(f"{shown(self.records / 'run.csv')}: no {', '.join(missing)}")
-        netlist = (f"transistors, {facts['extracted']} extracted, the other blocks schematic"
+        netlist = (f"transistors, {facts['extracted']} extracted, the inductor and the top schematic"
                    if facts["extracted"] else "transistors, every block schematic")
         netlist_words = f"{facts['extracted']} extracted" if facts["extracted"] else "schematic"
         return (f"the whole run ``signoff run {facts['config']}`` at commit {facts['commit']} ({facts['day']})",

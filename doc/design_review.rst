@@ -5,7 +5,9 @@ The plan was reviewed twice before and during the first cut: once for ordinary o
 limits and budgets (R1 to R8), and once more for the combiner's conduction, the outer pair's
 timing and the DC level at IOUT (C1 to C3). The first cut was reviewed again before the core
 was drawn, for margins, layout, extraction and CI time (F1 to F7). The drawn core and the
-model were reviewed in turn, with the plan for the next steps (G1 to G12). Each finding
+model were reviewed in turn, with the plan for the next steps (G1 to G13), and then the
+combiner work and the plan for the drawn blocks and the differential mode (H1 to H11; the
+rows here are those that the drawn blocks cover). Each finding
 below names its failing case as the reviewers worked it by hand, the fix made, and the run
 or test that covers it today. A
 figure names its run and says whether the core was extracted; R and C rows are as they stood
@@ -244,7 +246,8 @@ for the first cut, on the schematic.
    * - G8
      - Each drawn block adds CPU time to a run already near 134 of its 150 CPU-minutes.
      - moderate
-     - Measured in every clean-clone run.
+     - Measured in every clean-clone run, per configuration: every block drawn, the whole
+       run took 159.7 CPU-minutes at 1a4e0fe, against the 170 of the budget (H9).
      - The note Run time.
    * - G9
      - At 1.2 V the inner pair cannot be on with both outer devices saturated, so its width
@@ -279,3 +282,60 @@ for the first cut, on the schematic.
      - No padding. The drivers are sized for their wiring instead, which is 3.2 to 7.2 fF
        per unit for bits 3 to 0 and 3.7 fF for the base, not the 2 fF aimed at.
      - ``bit_delay``; the trim bench. Listed as ``gate_wiring``.
+   * - G13
+     - Drawing the buffer removes the zero-volt probe that the stability bench breaks the
+       loop at.
+     - moderate
+     - Rfb's gate end is the buffer's port FEEDBACK, joined to BIN in the top; the
+       stability deck puts its own probe between the two.
+     - Row ``buffer_stability`` with the buffer extracted: 77.3 to 85.1 degrees over the
+       corners in the whole run at 1a4e0fe.
+   * - H1
+     - The single-ended combiner cannot raise its own third harmonic over its fundamental;
+       the review's ideal delay on the outer gates peaked at +0.1 dB (tt) and +1.5 dB
+       (ss_cold) with 3.0 and 4.1 dB less third harmonic.
+     - serious
+     - Accepted as out of reach in this mode: ``combiner_cut`` carries
+       ``out_of_reach`` with the records of its three attempts (doc/attempts) and stays
+       printed as unmet on the pending list. The deep cut moves to the differential mode.
+     - Row ``combiner_cut``: -1.38 dB (fs_hot) to +0.23 dB (tt) with every block extracted,
+       whole run at 1a4e0fe. ``trim_centre`` is met there (best code 8 to 12), so it carries
+       no ``out_of_reach``.
+   * - H3
+     - The trim moves the suppression by 0.5 to 1.2 dB, and the datasheet gave the
+       architecture's range for the best code as 2 to 13.
+     - moderate
+     - None beyond H1 in this mode; the datasheet reads 3 to 12.
+     - The datasheet's Trim section; the trim bench's sweep at every corner.
+   * - H4
+     - The stretch row before trim read 2.2 GHz only.
+     - moderate
+     - The lock reads ``main.fund_sup_code8_min_db``; the project's copy follows it.
+     - ``signoff lock``; the stretch row, 16.26 dB at tt in the whole run at 1a4e0fe.
+   * - H5
+     - Drawing the input block adds C1's bottom-plate parasitic and V1's wiring against a
+       V1 budget already spent at code 15.
+     - moderate
+     - Bottom plates on RFIN, the top plates taken short toward the core. Magic extracts
+       124 fF on RFIN (160 fF had been estimated) and 21 fF on V1 inside the block.
+     - ``main``'s ``rl_c15_db`` at ff_cold: 11.43 dB with every block on its schematic
+       and 11.48 dB with every block extracted (the layout cost run and the whole run at
+       1a4e0fe); the row ``input_return_loss`` is met at 12.13 dB or more. The 12 dB
+       target at code 15 stays missed (``margin_return_loss``).
+   * - H9
+     - Six block configurations and the differential mode would take the run to about 194
+       CPU-minutes and 33 minutes, one configuration after another.
+     - serious
+     - The configurations run side by side in ``make signoff``, each timed: the tripler's
+       on every core, the drawn blocks' one after another on two cores beside it, which
+       fills the cores that its longest benches leave idle at its end. Each drawn block's
+       configuration costs about 2.2 CPU-minutes. The pm bench keeps the procedure, because
+       its row is a binding row after trim.
+     - The note Run time, per configuration, in every clean-clone run.
+   * - H10
+     - A drawn leaf's LVS reference cannot carry wire estimates, so the loads of the wires
+       between blocks would disappear once every leaf is drawn.
+     - minor
+     - The estimates moved into the top's file as ``tripler_wires``, each with its length
+       and rate; benches that wire the blocks themselves instantiate it too.
+     - Every bench that includes the top; the layout cost table in the README.

@@ -258,6 +258,32 @@ lies 0.14 dB under it. ``trim_centre`` stays open at ss_cold. The trim's span is
 clips the combiner's pulse (Combiner cut), and a sweep that flat puts its best code where
 a few tenths of a dB fall.
 
+Drawn blocks
+------------
+
+**Via arrays under the wider spacing rule.** The shared via helper spaced every cut array at
+0.22 um, and the input block's large TopMetal1-to-Metal1 stacks broke V1.b1 to V4.b1, which
+ask 0.29 um in one direction for arrays of more than 3 by 3 cuts. Fix: layout/kit.py spaces
+such arrays' columns at 0.29 um.
+
+**A tile's top plate left open.** The first drawing of the input block left one of C1's four
+tiles off V1, which LVS reported as a missing device. Fix: the top plates joined by a
+TopMetal1 cross in the gaps between tiles.
+
+**Resistor bodies in the extraction.** signoff ties each rppd and rsil body's floating node to
+ground through a 1e15 ohm resistor, and layout/merge_fingers.py refused the bias, buffer and
+decoupling netlists at those lines. Fix: plain resistor cards pass through unchanged, as
+capacitors did.
+
+**Device names after the merge.** ``bias_operating_point`` reads the replicas' currents by
+device name, and the merged extraction names each device after its first finger, so the
+bench stopped with every block extracted. Fix: ``make blocks`` runs that bench on the
+schematic.
+
+**An undrawn cell among drawn ones.** Listing the inductor as a cell with no layout in the
+tripler's configuration stopped every bench (a configuration with layouts needs one for each
+cell). Fix: the inductor's lumped model is given to every simulation as a model file.
+
 Model
 -----
 

@@ -15,7 +15,7 @@ Blocks
 ------
 
 Areas and wiring capacitance are signoff's figures (``BLOCK.area_um2``, ``BLOCK.wiring_fF``)
-from the run of every configuration made on 2026-12-23 at commit 7ab1e19 (the run named in
+from the run of every configuration made on 2026-12-23 on the sources of commit 1a4e0fe (the run named in
 the README's results); every block ended SIGNOFF PASS there.
 
 ======================  =========  ==========  ====================================================
@@ -159,3 +159,10 @@ to 7.2 fF per unit against about 3 fF of gate, slows the inner fingers' edges, a
 slower fingers want more width. The two disagree by 8 and 15 codes and by 0.5 and 2.3 dB,
 against 2 codes and 1 dB asked of the drawing; this stays open with the gate wiring
 (``gate_wiring`` on the pending list).
+
+With every block drawn, the README's table What layout costs sets the run of every bench on
+every block's schematic beside the whole run with every block extracted. The best code is 0
+to 3 on the schematic and 8 to 12 extracted, and the band's least suppression moves by up
+to 2.7 dB (ss_cold). On the schematic the trim's low codes also give the least third
+harmonic, -12.04 dBm at sf_hot and -12.09 dBm at slow-hot, under the -12 dBm row, which is
+judged extracted (-8.66 and -7.91 dBm).

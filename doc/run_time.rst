@@ -2,6 +2,50 @@ Run time
 ========
 
 The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
+GNU time around it and around each configuration (``make signoff`` writes build/logs/NAME.time).
+The budget is 25 minutes and 170 CPU-minutes for the whole run on 8 cores, every
+configuration and every planted fault.
+
+Every block drawn
+-----------------
+
+The clean-clone run at commit 1a4e0fe on 2026-12-23 (8 cores, an empty HOME) ran the eight
+configurations side by side, each on every core, with their four planted faults. It took
+26 min 7 s of wall time and 159.7 CPU-minutes (158.2 user, 1.5 system): inside the
+CPU budget, 1.1 minutes over the wall-time aim. Nothing else of the project ran beside it
+but the datasheet's plotting.
+
+========================  ============  =============  ==========================================
+configuration             wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   25 min 49 s   143.2          spec 1278 s, its two faults 270 s
+tripler_core              2 min 26 s    2.5            DRC, LVS, extraction, ``function`` at five
+                                                       corners, the crossed-gates fault
+tripler_input             2 min 21 s    2.2            the same, and the R2-to-VDD fault
+tripler_bias              2 min 19 s    2.3
+tripler_core_passives     2 min 17 s    2.2
+tripler_hpf               2 min 16 s    2.2
+tripler_buffer            2 min 17 s    2.2
+tripler_decap             2 min 23 s    2.4
+========================  ============  =============  ==========================================
+
+The block configurations all started with the tripler's and shared its first two minutes,
+and in the tripler's last seven minutes one main run at slow-hot (286 s) and then the model
+fault's five corners kept only a few cores busy. A whole run of the same sources in the
+work tree, just before, took 21 min 30 s and 135.5 CPU-minutes; the tripler's benches ran
+about 15% faster there (trim 413 s at tt against 483 s). ``make signoff`` now runs the
+tripler's configuration on every core and the blocks' configurations one after another on
+two cores beside it, so that they fill its idle end.
+
+Each block's configuration simulates the function deck at five corners with that block
+extracted; the merged netlists keep the blocks with transistors at the schematic's rate.
+The decoupling block, simulated from Magic's own netlist (1280 fingers), took 14 min 43 s
+and 68 CPU-minutes for the same configuration, against 2.4 CPU-minutes merged.
+
+Before every block was drawn
+----------------------------
+
+The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
 ``time`` around it. The clean-clone run at commit 43ab482 on 2026-12-23 (8 cores, an empty
 HOME) ran both configurations whole with their three planted faults, with the base built from the bits'
 cell, the filter at 1.15 nH, the combiner's probe in ``main`` and ``trim`` and the untrimmed
