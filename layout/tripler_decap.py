@@ -2,8 +2,7 @@ import re
 
 import gdstk
 
-from kit import (ACTIV, CONT, CUT, ENCLOSE, GATPOLY, METAL, ROOT, VIA, boxes, extent, label, pcell, place, rect,
-                 write)
+from kit import ACTIV, CONT, GATPOLY, METAL, ROOT, boxes, extent, grid, label, pcell, place, rect, stack, write
 
 NETLIST = ROOT / "netlist/tripler_decap.spice"
 CELL = "tripler_decap"
@@ -46,33 +45,6 @@ def devices():
 
 
 # DRAWING
-def grid(value):
-    """A coordinate on the kit's 5 nm grid."""
-    return round(value / 0.005) * 0.005
-
-
-def stack(cell, low, high, x0, y0, x1, y1):
-    """Cuts from metal low up to metal high over the box.
-
-    Via1 to Via4 keep 0.29 um apart, the spacing that arrays of more than three rows and columns need.
-    """
-    for level in range(low, high + 1):
-        rect(cell, METAL[level], x0, y0, x1, y1)
-    for level in range(low, high):
-        size, margin = CUT[level], max(ENCLOSE[level], ENCLOSE[level + 1])
-        space = 0.42 if level == 5 else 0.29
-        columns = int((x1 - x0 - 2 * margin + space) // (size + space))
-        rows = int((y1 - y0 - 2 * margin + space) // (size + space))
-        if columns < 1 or rows < 1:
-            raise ValueError(f"a stack from metal {level} at ({x0}, {y0}) is too small for one cut")
-        left = grid((x0 + x1 - columns * size - (columns - 1) * space) / 2)
-        bottom = grid((y0 + y1 - rows * size - (rows - 1) * space) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * (size + space), bottom + j * (size + space)
-                rect(cell, VIA[level], x, y, x + size, y + size)
-
-
 class Tile:
     """One tile's PCell: its activ, the centres of its strips and the x spans of its fingers."""
 
