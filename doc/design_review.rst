@@ -247,7 +247,8 @@ for the first cut, on the schematic.
      - Each drawn block adds CPU time to a run already near 134 of its 150 CPU-minutes.
      - moderate
      - Measured in every clean-clone run, per configuration: every block drawn, the whole
-       run took 159.7 CPU-minutes at 1a4e0fe, against the 170 of the budget (H9).
+       run took 159.7 and 166.7 CPU-minutes at 1a4e0fe and d868384, against the 170 of the
+       budget (H9).
      - The note Run time.
    * - G9
      - At 1.2 V the inner pair cannot be on with both outer devices saturated, so its width
@@ -327,10 +328,10 @@ for the first cut, on the schematic.
        CPU-minutes and 33 minutes, one configuration after another.
      - serious
      - The configurations run side by side in ``make signoff``, each timed: the tripler's
-       on every core, the drawn blocks' one after another on two cores beside it, which
-       fills the cores that its longest benches leave idle at its end. Each drawn block's
-       configuration costs about 2.2 CPU-minutes. The pm bench keeps the procedure, because
-       its row is a binding row after trim.
+       on every core, the drawn blocks' one after another on two cores beside it. Each
+       drawn block's configuration costs about 2.2 CPU-minutes. The pm bench keeps the
+       procedure, because its row is a binding row after trim. The tripler's configuration
+       alone is the critical path, and the 25-minute aim stays missed (``ci_wall_time``).
      - The note Run time, per configuration, in every clean-clone run.
    * - H10
      - A drawn leaf's LVS reference cannot carry wire estimates, so the loads of the wires

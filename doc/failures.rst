@@ -284,6 +284,18 @@ schematic.
 tripler's configuration stopped every bench (a configuration with layouts needs one for each
 cell). Fix: the inductor's lumped model is given to every simulation as a model file.
 
+Run time
+--------
+
+**The whole run over its 25-minute aim.** With every block drawn, the clean-clone run took
+26 min 7 s with the eight configurations started together (1a4e0fe), and 26 min 55 s with
+the blocks' configurations one after another beside the tripler's (d868384). Cause: the
+tripler's own configuration is the critical path, 25 min 49 s and 26 min 33 s, its CPU time
+grown from about 103 to 143 and 150 CPU-minutes with every block extracted and with the
+machine's spread; its slow-hot main run and its model fault end it on few cores. Fix, not
+yet made: the levers left are shorter dwell and capture where the settling check still
+passes, and the sideband bench at code 8 if its row may be judged untrimmed.
+
 Model
 -----
 

@@ -33,9 +33,32 @@ The block configurations all started with the tripler's and shared its first two
 and in the tripler's last seven minutes one main run at slow-hot (286 s) and then the model
 fault's five corners kept only a few cores busy. A whole run of the same sources in the
 work tree, just before, took 21 min 30 s and 135.5 CPU-minutes; the tripler's benches ran
-about 15% faster there (trim 413 s at tt against 483 s). ``make signoff`` now runs the
-tripler's configuration on every core and the blocks' configurations one after another on
-two cores beside it, so that they fill its idle end.
+about 15% faster there (trim 413 s at tt against 483 s).
+
+``make signoff`` then ran the tripler's configuration on every core and the blocks'
+configurations one after another on two cores beside it, so that they would fill its idle
+end. The clean-clone run at commit d868384, the same circuits, took 26 min 55 s and 166.7
+CPU-minutes (165.2 user, 1.4 system), with nothing else running: the blocks ended within
+their first 12 minutes, and the tripler's configuration alone took 26 min 33 s and 150.3
+CPU-minutes (spec and faults as before, the faults 262 s). Both runs gave the same verdicts
+and the same table of figures. The tripler's configuration is the whole run's critical
+path, so the order of the others does not shorten it, and its own CPU time has moved from
+120 to 150 CPU-minutes between runs of the same work on this machine. The 25-minute aim
+stays missed (``ci_wall_time`` on the pending list); the CPU budget holds, with 3.3
+CPU-minutes to spare in the slower run.
+
+========================  ============  =============
+configuration, d868384    wall time     CPU-minutes
+========================  ============  =============
+tripler                   26 min 33 s   150.3
+tripler_core              1 min 35 s    2.2
+tripler_input             1 min 30 s    2.3
+tripler_bias              1 min 30 s    2.1
+tripler_core_passives     1 min 33 s    2.2
+tripler_hpf               1 min 32 s    2.1
+tripler_buffer            1 min 37 s    2.2
+tripler_decap             1 min 51 s    2.6
+========================  ============  =============
 
 Each block's configuration simulates the function deck at five corners with that block
 extracted; the merged netlists keep the blocks with transistors at the schematic's rate.
