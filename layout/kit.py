@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -67,6 +68,20 @@ def extent(cell, layer):
         raise ValueError(f"{cell.name} has nothing on layer {layer}")
     return ((min(a[0] for a, _ in found), min(a[1] for a, _ in found)),
             (max(b[0] for _, b in found), max(b[1] for _, b in found)))
+
+
+# SCHEMATIC
+def devices(netlist, cell):
+    """{name: (nodes, model, {param: value in um})} of the devices of subcircuit cell in a netlist file."""
+    text = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends", Path(netlist).read_text())[0]
+    found = {}
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "xX":
+            model = next(i for i, word in enumerate(words) if "=" in word) - 1
+            sizes = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words[model + 1:])}
+            found[words[0].upper()] = (words[1:model], words[model], sizes)
+    return found
 
 
 # DRAWING

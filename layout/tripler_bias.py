@@ -1,9 +1,8 @@
 import math
-import re
 
 import gdstk
 
-from kit import ACTIV, CONT, GATPOLY, METAL, NWELL, ROOT, boxes, extent, grid, label, pcell, place, rect, stack, write
+from kit import ACTIV, CONT, GATPOLY, METAL, NWELL, ROOT, boxes, devices, extent, grid, label, pcell, place, rect, stack, write
 
 NETLIST = ROOT / "netlist/tripler_bias.spice"
 CELL = "tripler_bias"
@@ -16,20 +15,6 @@ RES_CLEAR = 0.6      # an rppd's implant to the NWell band and to other devices
 PLATE_GAP = 1.0      # between Metal5 plates of different nets
 PAD = 1.7            # a stack up to TopMetal1, which is 1.64 um wide at least
 GAP = 1.0            # between the parts of a column
-
-
-# NETLIST
-def devices():
-    """{name: (nodes, model, {param: value in um})} of the subcircuit."""
-    text = re.search(rf"(?ims)^\.subckt {CELL}\b.*?^\.ends", NETLIST.read_text())[0]
-    found = {}
-    for line in text.splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0][0] in "xX":
-            model = next(i for i, word in enumerate(words) if "=" in word) - 1
-            sizes = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words[model + 1:])}
-            found[words[0].upper()] = (words[1:model], words[model], sizes)
-    return found
 
 
 def kit_cell(model, size):
@@ -98,7 +83,7 @@ def terminals(resistor):
 
 
 def build():
-    found = devices()
+    found = devices(NETLIST, CELL)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(CELL)
     cells, made = {}, {}

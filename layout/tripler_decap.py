@@ -1,8 +1,6 @@
-import re
-
 import gdstk
 
-from kit import ACTIV, CONT, GATPOLY, METAL, ROOT, boxes, extent, grid, label, pcell, place, rect, stack, write
+from kit import ACTIV, CONT, GATPOLY, METAL, ROOT, boxes, devices, extent, grid, label, pcell, place, rect, stack, write
 
 NETLIST = ROOT / "netlist/tripler_decap.spice"
 CELL = "tripler_decap"
@@ -28,20 +26,6 @@ RES_STACK = 0.6      # height of the stack at each end of the damping resistor
 # VSS on Metal2 and the gate nets on Metal3, alternating across the block
 STRAP = 3.0
 PITCH = 14.0
-
-
-# NETLIST
-def devices():
-    """{name: (nodes, model, {param: value in um})} of the subcircuit."""
-    text = re.search(rf"(?ims)^\.subckt {CELL}\b.*?^\.ends", NETLIST.read_text())[0]
-    found = {}
-    for line in text.splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0][0] in "xX":
-            model = next(i for i, word in enumerate(words) if "=" in word) - 1
-            sizes = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words[model + 1:])}
-            found[words[0].upper()] = (words[1:model], words[model], sizes)
-    return found
 
 
 # DRAWING
@@ -89,7 +73,7 @@ def tile_row(top, tile, x, y, facing):
 
 
 def build():
-    found = devices()
+    found = devices(NETLIST, CELL)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(CELL)
 
