@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from make_cases import times
-from tripler.trim import TrimError, pick_code, run_procedure, schedule
+import tripler.capture
+from tripler import trim
+from tripler.trim import TrimError, TrimResult, pick_code, run_procedure, schedule, trim_on_ngspice
 
 F0 = 2.2e9
 
@@ -111,3 +113,30 @@ def test_missing_code_raises():
         return result
     with pytest.raises(TrimError, match="nothing for code 13"):
         run_procedure(capture, F0)
+
+
+# PERIODS A CODE
+def test_periods_passed_on(monkeypatch):
+    seen = []
+
+    def capture(windows, stop, f0, pin_dbm, workdir, header=None):
+        seen.append(windows)
+        return fake_capture([])(windows, stop, f0)
+    monkeypatch.setattr(tripler.capture, "ngspice_capture", capture)
+    assert trim_on_ngspice(F0, periods=8).code == 11
+    assert [(end - start) * F0 for _, _, start, end in seen[0]] == pytest.approx([8] * 16)
+    trim_on_ngspice(F0)
+    assert [(end - start) * F0 for _, _, start, end in seen[1]] == pytest.approx([4] * 16)
+
+
+def test_command_line_periods(monkeypatch, capsys):
+    calls = []
+
+    def run(f0, pin_dbm, workdir, periods):
+        calls.append(periods)
+        return TrimResult(8, {}, {}, {code: 1.0 for code in range(16)})
+    monkeypatch.setattr(trim, "trim_on_ngspice", run)
+    assert trim.main(["--periods", "64"]) == 0
+    assert trim.main([]) == 0
+    assert calls == [64, 4]
+    assert "code = 8" in capsys.readouterr().out

@@ -10,7 +10,7 @@ from .harmonics import extract
 CODES = range(16)
 CENTRE = 8                  # design centre, and what unconnected trim pins read
 TIE_DB = 0.05
-PERIODS = 4
+PERIODS = 4                 # input periods captured at each code, as in simulation; more on a tester
 TAIL = 20e-12               # run past the last window, so it lies wholly inside
 
 
@@ -57,13 +57,13 @@ def schedule(f0, settle_first=25e-9, hold=5e-9, periods=PERIODS, codes=CODES):
     return windows, t_switch + TAIL
 
 
-def run_procedure(capture, f0=2.2e9):
+def run_procedure(capture, f0=2.2e9, periods=PERIODS):
     """Run capture(windows, stop, f0) once and pick the code from what it returns.
 
     capture returns {code: (t, v)} of RFOUT over each code's window, code 8
-    standing before the first switch, or raises.
+    standing before the first switch, or raises. Each window holds periods input periods.
     """
-    windows, stop = schedule(f0)
+    windows, stop = schedule(f0, periods=periods)
     try:
         captures = capture(windows, stop, f0)
     except Exception as error:
@@ -73,7 +73,7 @@ def run_procedure(capture, f0=2.2e9):
         if code not in captures:
             raise TrimError(f"capture returned nothing for code {code}")
         try:
-            spectrum = extract(*captures[code], f0, start, PERIODS)
+            spectrum = extract(*captures[code], f0, start, periods)
         except Exception as error:
             raise TrimError(f"code {code}: {error}") from error
         h1[code], h3[code] = spectrum.dbm(1), spectrum.dbm(3)
@@ -81,10 +81,11 @@ def run_procedure(capture, f0=2.2e9):
     return TrimResult(pick_code(scores), h1, h3, scores)
 
 
-def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None):
+def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None, periods=PERIODS):
     """The procedure with the ngspice back end as its capture."""
     from .capture import ngspice_capture
-    return run_procedure(lambda windows, stop, f: ngspice_capture(windows, stop, f, pin_dbm, workdir, header=header), f0)
+    return run_procedure(lambda windows, stop, f: ngspice_capture(windows, stop, f, pin_dbm, workdir, header=header),
+                         f0, periods)
 
 
 def main(argv=None):
@@ -93,9 +94,11 @@ def main(argv=None):
     parser.add_argument("--f0", type=float, default=2.2e9, help="input frequency, Hz")
     parser.add_argument("--pin-dbm", type=float, default=3.0, help="available input power, dBm")
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--periods", type=int, default=PERIODS,
+                        help=f"input periods captured at each code (default {PERIODS}, as in simulation)")
     args = parser.parse_args(argv)
     try:
-        result = trim_on_ngspice(args.f0, args.pin_dbm, args.workdir)
+        result = trim_on_ngspice(args.f0, args.pin_dbm, args.workdir, periods=args.periods)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
