@@ -1,7 +1,7 @@
 """Runs the model sweeps at every corner, and writes doc/sweeps/*.csv, their plots and doc/sweeps.rst.
 
 The model is fitted at each corner from block simulations in the same run (benches/model_sweeps.py);
-the power sweep's three transistor points at tt are the whole tripler, core extracted.
+its check points over the plotted grid are the whole tripler, every drawn block extracted.
 """
 
 import argparse
@@ -26,9 +26,16 @@ SWEEPS = ROOT / "doc" / "sweeps"
 IMAGES = ROOT / "doc" / "img"
 DOCUMENT = ROOT / "doc" / "sweeps.rst"
 BEGIN, END = ".. model sweeps: begin", ".. model sweeps: end"
-FILES = {"power.csv": ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"],
+FILES = {"power.csv": ["corner", "pin_dbm", "code", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"],
          "code_frequency.csv": ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"],
-         "band_check.csv": ["corner", "f0_ghz", "code", "source", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]}
+         "model_check.csv": ["corner", "f0_ghz", "pin_dbm", "code", "h3_model_dbm", "h3_transistor_dbm",
+                             "difference_db", "fund_sup_model_db", "fund_sup_transistor_db", "status"]}
+# Where the model is to hold within TARGET_DB of the transistors: the band, 0 to +6 dBm
+BAND_GHZ, POWER_DBM, TARGET_DB = (1.9, 2.4), (0.0, 6.0), 1.0
+
+
+def in_target(f0_ghz, pin_dbm):
+    return BAND_GHZ[0] <= f0_ghz <= BAND_GHZ[1] and POWER_DBM[0] <= pin_dbm <= POWER_DBM[1]
 
 
 # What the sweeps' figures follow: a change elsewhere (a document) leaves them as they were
@@ -61,21 +68,22 @@ def read_rows(path):
     return list(csv.DictReader(lines))
 
 
-def plot_power(rows, path):
+def plot_power(rows, checks, path):
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner in CORNERS:
-        model = [row for row in rows if row["corner"] == corner and row["source"] == "model" and row["status"] == "ok"]
+        model = [row for row in rows if row["corner"] == corner and row["status"] == "ok"]
         if model:
             line, = ax.plot([float(r["pin_dbm"]) for r in model], [float(r["h3_dbm"]) for r in model],
                             label=f"{corner}, code {model[0]['code']}")
             ax.plot([float(r["pin_dbm"]) for r in model], [float(r["h1_dbm"]) for r in model], ":", color=line.get_color())
-    points = [row for row in rows if row["source"] == "transistor" and row["status"] == "ok"]
-    ax.plot([float(r["pin_dbm"]) for r in points], [float(r["h3_dbm"]) for r in points], "ko",
-            label="transistors, tt (H3)")
+            points = [r for r in checks if r["corner"] == corner and r["status"] == "ok" and float(r["f0_ghz"]) == 2.2]
+            ax.plot([float(r["pin_dbm"]) for r in points], [float(r["h3_transistor_dbm"]) for r in points], "o",
+                    color=line.get_color(), markersize=4)
     ax.axhline(-12, color="grey", lw=0.8, ls="--")
     ax.set_xlabel("input power available (dBm), 2.2 GHz")
     ax.set_ylabel("output (dBm): H3 solid, H1 dotted")
-    ax.set_title("Model: output against input power, each corner at its picked code", fontsize=9)
+    ax.set_title("Model: output against input power, each corner at its picked code;\n"
+                 "points: transistors (H3)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -105,57 +113,46 @@ def plot_code_frequency(rows, picked, path):
 
 
 def render(results, command, made):
-    power = [row for rows, _ in results.values() if rows for row in rows["power.csv"]]
     parts = [f"Made {made} by ``{command}`` (``make sweeps``). At each corner the model is fitted from block "
-             "simulations in the same run (the core extracted, fingers merged back; the other blocks schematics), "
-             "and the trim procedure picks the corner's code on the transistors. Every curve is the model's, "
-             "except the three transistor points at tt and the band's ends at every corner. Records: "
-             "doc/sweeps/power.csv, doc/sweeps/code_frequency.csv and doc/sweeps/band_check.csv; plots: "
-             "doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png."]
-    summary = []
+             "simulations in the same run (every block with transistors extracted, fingers merged back; the "
+             "passive blocks extracted; the inductor its lumped model), and the trim procedure picks the "
+             "corner's code on the transistors. Every curve is the model's. The whole tripler (transistors, as "
+             "the sign-off extracts it) runs beside the model at 13 points of the plotted grid at every corner, "
+             "at the picked code: -5, 0, +3, +6 and +10 dBm at 2.2 GHz; 1.8, 1.9, 2.4 and 2.5 GHz at +3 dBm; "
+             "1.9 and 2.4 GHz at 0 and +6 dBm. Records: doc/sweeps/power.csv, doc/sweeps/code_frequency.csv "
+             "and doc/sweeps/model_check.csv; plots: doc/img/sweeps_power.png and "
+             "doc/img/sweeps_code_frequency.png."]
+    summary, checks = [], []
     for corner, (rows, reason) in results.items():
         if rows is None:
-            summary.append([corner, "failed", reason, "", "", ""])
+            summary.append([corner, "failed", reason, "", "", "", "", ""])
             continue
-        power_rows = [r for r in rows["power.csv"] if r[3] == "model"]
-        code = int(power_rows[0][2])
+        code = int(rows["power.csv"][0][2])
         band = [r for r in rows["code_frequency.csv"] if int(r[2]) == code]
-        nominal = [r for r in power_rows if float(r[1]) == 3]
+        nominal = [r for r in rows["power.csv"] if float(r[1]) == 3]
         low = [r for r in rows["code_frequency.csv"] if float(r[5]) < 10]
-        summary.append([corner, str(code), f"{float(nominal[0][6]):.2f}", f"{min(float(r[4]) for r in band):.2f}",
-                        f"{min(float(r[5]) for r in band):.2f}", f"{len(low)} of {len(rows['code_frequency.csv'])}"])
+        own = [(float(r[1]), float(r[2]), float(r[6])) for r in rows["model_check.csv"]]
+        inside = [error for f0, pin, error in own if in_target(f0, pin)]
+        summary.append([corner, str(code), f"{float(nominal[0][5]):.2f}", f"{min(float(r[4]) for r in band):.2f}",
+                        f"{min(float(r[5]) for r in band):.2f}", f"{len(low)} of {len(rows['code_frequency.csv'])}",
+                        f"{max(inside, key=abs):+.2f}", f"{max((e for *_, e in own), key=abs):+.2f}"])
+        checks += [[corner, r[1], f"{float(r[2]):+g}", r[3], r[5], r[4], f"{float(r[6]):+.2f}", r[8], r[7]]
+                   for r in rows["model_check.csv"]]
     parts.append(table(["corner", "picked code", "H3 at +3 dBm (dBm)", "least H3, 1.8-2.5 GHz (dBm)",
-                        "least fundamental cut, 1.8-2.5 GHz (dB)", "code-frequency points under 10 dB"], summary))
-    points = [r for r in power if r[3] == "transistor"]
-    if points:
-        model = {float(r[1]): r for r in power if r[0] == "tt" and r[3] == "model"}
-        compared = [[f"{float(r[1]):+g}", r[2], r[6], model[float(r[1])][6],
-                     f"{float(model[float(r[1])][6]) - float(r[6]):+.2f}",
-                     r[7], model[float(r[1])][7]] for r in points]
-        parts.append("At tt the model is compared with the whole tripler (transistors, core extracted) at three "
-                     "points of the power sweep:")
-        parts.append(table(["input (dBm)", "code", "H3 transistors (dBm)", "H3 model (dBm)", "model less transistors (dB)",
-                            "H3-H1 transistors (dB)", "H3-H1 model (dB)"], compared))
-    else:
-        parts.append("No transistor point of the power sweep ran at tt.")
-    ends = []
-    for corner, (rows, _) in results.items():
-        if rows is None:
-            continue
-        pairs = {}
-        for r in rows["band_check.csv"]:
-            pairs.setdefault(r[1], {})[r[3]] = r
-        for f0, pair in sorted(pairs.items()):
-            model, transistor = pair["model"], pair["transistor"]
-            ends.append([corner, f0, model[2], transistor[5], model[5], f"{float(model[5]) - float(transistor[5]):+.2f}",
-                         transistor[6], model[6]])
-    if ends:
-        worst = max(ends, key=lambda r: abs(float(r[5])))
-        parts.append("At the band's ends the model is compared with the whole tripler (transistors, core extracted) "
-                     f"at every corner, +3 dBm, at the picked code. The worst difference in H3 is {worst[5]} dB "
-                     f"({worst[0]}, {worst[1]} GHz):")
-        parts.append(table(["corner", "input (GHz)", "code", "H3 transistors (dBm)", "H3 model (dBm)",
-                            "model less transistors (dB)", "H3-H1 transistors (dB)", "H3-H1 model (dB)"], ends))
+                        "least fundamental cut, 1.8-2.5 GHz (dB)", "code-frequency points under 10 dB",
+                        "model error, band at 0 to +6 dBm (dB)", "model error, whole grid (dB)"], summary))
+    if checks:
+        inside = [r for r in checks if in_target(float(r[1]), float(r[2]))]
+        worst_inside = max(inside, key=lambda r: abs(float(r[6])))
+        worst = max(checks, key=lambda r: abs(float(r[6])))
+        verdict = "within" if abs(float(worst_inside[6])) <= TARGET_DB else "outside"
+        parts.append(f"The model against the whole tripler at the check points. In the band from 0 to +6 dBm "
+                     f"its third harmonic is {verdict} the {TARGET_DB:g} dB target: {worst_inside[6]} dB at worst "
+                     f"({worst_inside[0]}, {worst_inside[1]} GHz, {worst_inside[2]} dBm). Over the whole grid the "
+                     f"worst is {worst[6]} dB ({worst[0]}, {worst[1]} GHz, {worst[2]} dBm):")
+        parts.append(table(["corner", "input (GHz)", "input (dBm)", "code", "H3 transistors (dBm)",
+                            "H3 model (dBm)", "model less transistors (dB)", "H3-H1 transistors (dB)",
+                            "H3-H1 model (dB)"], checks))
     failed = [corner for corner, (rows, _) in results.items() if rows is None]
     if failed:
         parts.append(f"The runs at {', '.join(failed)} failed; their rows in the records carry the reason.")
@@ -195,7 +192,7 @@ def main():
                 else:
                     writer.writerows(rows[name])
     picked = {corner: int(rows["power.csv"][0][2]) for corner, (rows, _) in results.items() if rows}
-    plot_power(read_rows(SWEEPS / "power.csv"), IMAGES / "sweeps_power.png")
+    plot_power(read_rows(SWEEPS / "power.csv"), read_rows(SWEEPS / "model_check.csv"), IMAGES / "sweeps_power.png")
     plot_code_frequency(read_rows(SWEEPS / "code_frequency.csv"), picked, IMAGES / "sweeps_code_frequency.png")
 
     block, failed = render(results, line, made)

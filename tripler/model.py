@@ -15,13 +15,19 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "osdi" / "tripler.osdi"
 
 # LO conditions of the characterisation run: the nominal first, then the power sweep's and
-# the band's reach, so the fit holds from -5 to +10 dBm and from 1.8 to 2.5 GHz
+# the band's reach, so the fit holds from -5 to +10 dBm and from 1.8 to 2.5 GHz, and the
+# band's ends at 0 and +6 dBm, the corners of the grid where the model is held within 1 dB
 NOMINAL = (2.2e9, 3.0)
-CONDITIONS = (NOMINAL, (2.2e9, -5.0), (2.2e9, 0.0), (2.2e9, 6.0), (2.2e9, 10.0), (1.8e9, 3.0), (2.5e9, 3.0))
+CONDITIONS = (NOMINAL, (2.2e9, -5.0), (2.2e9, 0.0), (2.2e9, 6.0), (2.2e9, 10.0), (1.8e9, 3.0), (2.5e9, 3.0),
+              (1.9e9, 0.0), (2.4e9, 0.0), (1.9e9, 6.0), (2.4e9, 6.0))
 WARMUP = 20e-9
 DWELL = 3e-9
 SKIP = 0.1e-9               # after each step, past the code's and the amplitude's edges
 NOMINAL_WEIGHT = 4.0        # the nominal condition's weight in the combiner's fit
+# Other conditions' weights, (f0, pin_dbm) -> weight, 1 where not named. At 0 dBm the third
+# harmonic climbs steeply with the drive, so the drivers' and the combiner's errors cost most
+# there (Model, in the failure notes)
+WEIGHTS = {(2.2e9, 0.0): 3.0, (1.9e9, 0.0): 3.0, (2.4e9, 0.0): 3.0}
 STEP = 1e-12                # the capture's grid
 
 # The drawn values the filter's fit starts from (netlist/tripler_hpf.spice, netlist/tripler_inductor.spice)
@@ -75,6 +81,16 @@ def _whole_periods(t, end, f0, periods):
     return (t >= end - periods / f0) & (t < end)
 
 
+def _weights(t, windows):
+    """Each point's weight in the fits: its window's condition's, NOMINAL_WEIGHT at the nominal one."""
+    weights = np.ones(t.size)
+    for _, f0, pin, start, end in windows:
+        weight = NOMINAL_WEIGHT if (f0, pin) == NOMINAL else WEIGHTS.get((f0, pin), 1.0)
+        if weight != 1.0:
+            weights[_mask(t, [(start + SKIP, end)])] = weight
+    return weights
+
+
 def fit_cards(data, vdd):
     """One card a code, named tripler_cCODE, from the block data; and a report of each fit's residual."""
     t, waves, windows, small = data["t"], data["waves"], data["windows"], data["small"]
@@ -107,7 +123,7 @@ def fit_cards(data, vdd):
     after = t >= WARMUP - 2e-9
     nominal = _mask(t, [(start + SKIP, end) for _, f0, pin, start, end in windows if (f0, pin) == NOMINAL])
     driver, driver_rms = fit_driver(waves["v1"][after], waves["v2"][after], STEP, vdd,
-                                    weights=np.where(nominal, NOMINAL_WEIGHT, 1.0)[after], judged=nominal[after])
+                                    weights=_weights(t, windows)[after], judged=nominal[after])
     s = driver.s(waves["v1"], STEP)
     u = waves["v1"] - v1_dc
 
@@ -126,7 +142,7 @@ def fit_cards(data, vdd):
         if not nominal:
             raise FitError(f"characterisation: no nominal window at code {code}")
         vo_dc = float(np.mean(waves["vo"][_whole_periods(t, nominal[0][4], NOMINAL[0], 4)]))
-        weights = np.where(_mask(t, [(start + SKIP, end) for *_, start, end in nominal]), NOMINAL_WEIGHT, 1.0)
+        weights = _weights(t, own)
         combiner = fit_combiner(u, s, waves["vo"] - vo_dc, waves["i_out"], STEP, mask, weights)
         load, load_rms = fit_v1_load(waves["v1"], vdd / 2 * (1 + s), waves["i_v1"], STEP, mask)
         report[f"fit_core_rms_c{code}"] = combiner.rms
