@@ -1,4 +1,4 @@
-"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 25 ns.
+"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 10 ns.
 
 Beside each code's suppression at RFOUT it gives the combiner's own cut, from its current into
 the filter.
@@ -16,7 +16,10 @@ from tripler.measure import combiner_cut_db
 from tripler.trim import CODES, schedule, trim_on_ngspice
 
 F0 = 2.2e9
-DWELL = 25e-9
+# 10 ns is 8 time constants of the nodes that a code change disturbs; stepped with 10 ns, the
+# trim's 16 codes agreed with 25 ns of dwell within 0.032 dB at four corners and 0.027 dB at
+# tt (Trim held over temperature, Method), and the extractor's settling check judges each window
+DWELL = 10e-9
 PERIODS = 16
 
 
