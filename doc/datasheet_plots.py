@@ -30,9 +30,12 @@ TRIM = ["corner", "code", "fund_sup_db"]
 CODES = ["corner", "main_code", "trim_code", "best_code", "loss_db"]
 RETURN_LOSS = ["corner", "code", "f_ghz", "return_loss_db"]
 # doc/sweeps/, written by the model's sweeps
-POWER = ["corner", "pin_dbm", "code", "source", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"]
+POWER = ["corner", "pin_dbm", "code", "h1_dbm", "h2_dbm", "h3_dbm", "fund_sup_db", "status"]
 CODE_FREQUENCY = ["corner", "f0_ghz", "code", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
-BAND_CHECK = ["corner", "f0_ghz", "code", "source", "h1_dbm", "h3_dbm", "fund_sup_db", "status"]
+MODEL_CHECK = ["corner", "f0_ghz", "pin_dbm", "code", "h3_model_dbm", "h3_transistor_dbm", "difference_db",
+               "fund_sup_model_db", "fund_sup_transistor_db", "status"]
+# the model's curves: the band at +3 dBm, the power sweep at 2.2 GHz
+BAND_DBM, POWER_GHZ = 3.0, 2.2
 
 
 class RecordError(Exception):
@@ -129,6 +132,18 @@ class Context:
         return (f"the whole run ``signoff run {facts['config']}`` at commit {facts['commit']} ({facts['day']})",
                 f"{netlist_words}; whole run at {facts['commit']} ({facts['day']})", netlist)
 
+    def checks(self, corner, code, key, value):
+        """(worst difference, points) of the model against the transistors along one of its curves:
+        at corner and code, where key is value; a curve with under two checked points has none."""
+        rows, path = self.sweep("model_check.csv", MODEL_CHECK)
+        mine = [row for row in rows if row["corner"] == corner and row["status"] == "ok"
+                and int(number(row, "code", path)) == code and number(row, key, path) == value]
+        if len(mine) < 2:
+            return None, []
+        other = "pin_dbm" if key == "f0_ghz" else "f0_ghz"
+        worst = max((number(row, "difference_db", path) for row in mine), key=abs)
+        return worst, sorted((number(row, other, path), number(row, "h3_transistor_dbm", path)) for row in mine)
+
     def codes(self):
         """{corner: code that the main bench ran at}, in the records' order."""
         path = self.records / "codes.csv"
@@ -136,7 +151,7 @@ class Context:
 
     def sweep(self, name, columns):
         path = self.sweeps / name
-        kind = {"power.csv": "input-power", "band_check.csv": "band-end"}.get(name, "code-by-frequency")
+        kind = {"power.csv": "input-power", "model_check.csv": "grid-check"}.get(name, "code-by-frequency")
         return read(path, columns, comments=True, writer=f" (the model's {kind} sweep writes it)"), path
 
 
@@ -158,6 +173,12 @@ def mark_failures(axes, marks):
     for x, color in marks:
         axes.plot([x], [bottom], marker="x", color=color, markersize=7, clip_on=False)
     axes.set_ylim(bottom=bottom)
+
+
+def listed(values, form):
+    """'a, b and c' of the sorted values, each in form."""
+    words = [format(value, form) for value in sorted(values)]
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
 
 
 def failure_words(failures, unit):
@@ -197,7 +218,7 @@ def h3_band(context):
     band = read(path, BAND, comments=True)
     model, model_path = context.sweep("code_frequency.csv", CODE_FREQUENCY)
     fig, axes = figure()
-    failed = []
+    failed, stated, unstated, checked = [], [], [], set()
     for index, corner in enumerate(dict.fromkeys(row["corner"] for row in band)):
         color = f"C{index}"
         rows = [row for row in band if row["corner"] == corner]
@@ -207,13 +228,20 @@ def h3_band(context):
         code = codes.pop()
         points = sorted((number(row, "f0_ghz", path), number(row, "h3_dbm", path)) for row in rows)
         axes.plot(*zip(*points), linestyle="none", marker="o", color=color, label=f"{corner}, code {code}")
+        worst, checks = context.checks(corner, code, "pin_dbm", BAND_DBM)
+        if worst is None:
+            # a model curve is drawn only where its difference from the transistors is stated
+            unstated.append(f"{corner} (code {code})")
+            continue
         curve = [row for row in model if row["corner"] == corner and int(number(row, "code", model_path)) == code]
         if not curve:
             raise RecordError(f"{shown(model_path)} has no model rows for {corner} at code {code}")
         line, failures = model_points(curve, model_path, "f0_ghz", "h3_dbm")
         if len(line) < 2:
             raise RecordError(f"{shown(model_path)}: under two model points for {corner} at code {code}")
-        axes.plot(*zip(*line), color=color, linewidth=1.2)
+        axes.plot(*zip(*line), color=color, linewidth=1.2, label=f"{corner} model, worst {worst:+.2f} dB")
+        stated.append(f"{corner} {worst:+.2f} dB")
+        checked.update(x for x, _ in checks)
         failed += [(corner, x, reason, color) for x, reason in failures]
     axes.axhline(-12, **LIMIT, label="-12 dBm")
     mark_failures(axes, [(x, color) for _, x, _, color in failed])
@@ -224,22 +252,16 @@ def h3_band(context):
     caption = (f"Third harmonic at RFOUT over the band, at the code that the procedure picked for each corner "
                f"(+3 dBm in). Points: {netlist}, the main bench of {run}. Lines: the model's "
                f"code-by-frequency sweep at the same code, from {made(model_path)}.")
+    if stated:
+        caption += (" Beside each line, the model's worst difference in H3 from the whole tripler (transistors) at "
+                    f"{listed(checked, '.1f')} GHz, {BAND_DBM:+g} dBm: " + "; ".join(stated)
+                    + f", from {made(context.sweep('model_check.csv', MODEL_CHECK)[1])}.")
+    if unstated:
+        caption += (f" No model line is drawn for {', '.join(unstated)}: the grid check holds no points at that "
+                    f"corner and code.")
     if failed:
         caption += f" The model failed at {failure_words(failed, 'GHz')}, marked x on the axis."
-    caption += " " + band_end_words(*context.sweep("band_check.csv", BAND_CHECK))
     return fig, caption
-
-
-def band_end_words(rows, path):
-    """The worst difference of the model from the transistors at the band's ends, as the sweeps record it."""
-    pairs = {}
-    for row in rows:
-        pairs.setdefault((row["corner"], row["f0_ghz"]), {})[row["source"]] = number(row, "h3_dbm", path)
-    if not pairs or any(set(pair) != {"model", "transistor"} for pair in pairs.values()):
-        raise RecordError(f"{shown(path)}: each corner and band end needs one model and one transistor row")
-    (corner, f0), pair = max(pairs.items(), key=lambda item: abs(item[1]["model"] - item[1]["transistor"]))
-    return (f"At 1.9 and 2.4 GHz the model differs from the transistors by {pair['model'] - pair['transistor']:+.2f} dB "
-            f"of H3 at worst ({corner}, {f0} GHz), from {made(path)}.")
 
 
 def trim_codes(context):
@@ -264,7 +286,7 @@ def trim_codes(context):
     finish(fig, axes, "Fundamental suppression against trim code, 2.2 GHz at +3 dBm",
            f"transistors, {short}, trim bench")
     caption = (f"Fundamental suppression (H3-H1 at RFOUT) at each trim code, 2.2 GHz at +3 dBm in, each code "
-               f"settled 25 ns and captured for 16 periods. The ring marks the code that the procedure picked. "
+               f"settled 10 ns and captured for 16 periods. The ring marks the code that the procedure picked. "
                f"From {netlist}: the trim bench of {run}.")
     return fig, caption
 
@@ -272,38 +294,44 @@ def trim_codes(context):
 def power(context):
     corners = list(context.codes())
     rows, model_path = context.sweep("power.csv", POWER)
-    if unknown := sorted({row["source"] for row in rows} - {"model", "transistor"}):
-        raise RecordError(f"{shown(model_path)}: unknown sources {', '.join(unknown)}")
     fig, axes = figure()
-    failed = []
+    failed, stated, unstated, checked = [], [], [], set()
     for index, corner in enumerate(corners):
-        model = [row for row in rows if row["corner"] == corner and row["source"] == "model"]
+        model = [row for row in rows if row["corner"] == corner]
         if not model:
             raise RecordError(f"{shown(model_path)} has no model rows for {corner}")
         for code in sorted({int(number(row, "code", model_path)) for row in model}):
+            worst, points = context.checks(corner, code, "f0_ghz", POWER_GHZ)
+            if worst is None:
+                # a model curve is drawn only where its difference from the transistors is stated
+                unstated.append(f"{corner} (code {code})")
+                continue
             line, failures = model_points([row for row in model if int(number(row, "code", model_path)) == code],
                                           model_path, "pin_dbm", "h3_dbm")
             if len(line) < 2:
                 raise RecordError(f"{shown(model_path)}: under two model points for {corner} at code {code}")
-            axes.plot(*zip(*line), color=f"C{index}", linewidth=1.2, label=f"{corner}, code {code}, model")
+            axes.plot(*zip(*line), color=f"C{index}", linewidth=1.2,
+                      label=f"{corner}, code {code}, model, worst {worst:+.2f} dB")
+            axes.plot(*zip(*points), linestyle="none", marker="o", markersize=4, color=f"C{index}")
+            stated.append(f"{corner} {worst:+.2f} dB")
+            checked.update(x for x, _ in points)
             failed += [(corner, x, reason, f"C{index}") for x, reason in failures]
-    transistor = [row for row in rows if row["source"] == "transistor" and row["corner"] == "tt"]
-    points, failures = model_points(transistor, model_path, "pin_dbm", "h3_dbm")
-    if not points:
-        raise RecordError(f"{shown(model_path)} has no transistor points at tt that ran")
-    codes = sorted({int(number(row, "code", model_path)) for row in transistor})
-    axes.plot(*zip(*points), linestyle="none", marker="o", color="black",
-              label=f"tt, code {', '.join(map(str, codes))}, transistors")
-    failed += [("tt transistors", x, reason, "black") for x, reason in failures]
+    if not stated:
+        raise RecordError(f"{shown(context.sweeps / 'model_check.csv')} states the model's difference on no power curve")
     axes.axhline(-12, **LIMIT, label="-12 dBm")
     mark_failures(axes, [(x, color) for _, x, _, color in failed])
     axes.axvline(3, color="0.5", linewidth=0.8, linestyle=":")
     axes.set(xlabel="available input power (dBm)", ylabel="H3 at RFOUT (dBm into 50 ohm)")
     axes.legend(fontsize=7, ncol=2)
     finish(fig, axes, "Third harmonic against input power", f"lines: model; points: transistors; {shown(model_path)}")
-    caption = (f"Third harmonic at RFOUT against available input power, from {made(model_path)}. Lines: the "
-               f"model at each corner. Points: transistors at tt, as that record gives them. The dotted line "
-               f"marks +3 dBm, where every row is judged.")
+    caption = (f"Third harmonic at RFOUT against available input power at 2.2 GHz, from {made(model_path)}. Lines: "
+               f"the model at each corner's picked code. Points: the whole tripler (transistors) at "
+               f"{listed(checked, '+g')} dBm at the same code, and beside each line the model's worst difference from them: "
+               f"{'; '.join(stated)}, from {made(context.sweep('model_check.csv', MODEL_CHECK)[1])}. The dotted "
+               f"line marks +3 dBm, where every row is judged.")
+    if unstated:
+        caption += (f" No model line is drawn for {', '.join(unstated)}: the grid check holds no points at that "
+                    f"corner and code.")
     if failed:
         caption += f" Failed: {failure_words(failed, 'dBm')}, marked x on the axis."
     return fig, caption

@@ -7,7 +7,7 @@ timing and the DC level at IOUT (C1 to C3). The first cut was reviewed again bef
 was drawn, for margins, layout, extraction and CI time (F1 to F7). The drawn core and the
 model were reviewed in turn, with the plan for the next steps (G1 to G13), and then the
 combiner work and the plan for the drawn blocks and the differential mode (H1 to H11; the
-rows here are those that the drawn blocks cover). Each finding
+rows here are those that the drawn blocks, the procedure and the model cover). Each finding
 below names its failing case as the reviewers worked it by hand, the fix made, and the run
 or test that covers it today. A
 figure names its run and says whether the core was extracted; R and C rows are as they stood
@@ -229,8 +229,8 @@ for the first cut, on the schematic.
      - ``make sweeps`` runs the whole tripler at 1.9 and 2.4 GHz, +3 dBm, at each corner's
        picked code beside the model, and the datasheet gives the worst difference beside
        its band curves.
-     - doc/sweeps/band_check.csv and the Model sweeps record: -0.70 dB at worst (tt,
-       1.9 GHz), in the sweeps made at commit 2732e3c.
+     - doc/sweeps/model_check.csv and the Model sweeps record (H2): at 1.9 and 2.4 GHz,
+       +3 dBm, -0.68 dB at worst (ff_cold, 1.9 GHz), in the sweeps made at commit 128db13.
    * - G6
      - The two stretch rows read different frequencies.
      - moderate
@@ -302,6 +302,22 @@ for the first cut, on the schematic.
      - Row ``combiner_cut``: -1.38 dB (fs_hot) to +0.23 dB (tt) with every block extracted,
        whole run at 1a4e0fe. ``trim_centre`` is met there (best code 8 to 12), so it carries
        no ``out_of_reach``.
+   * - H2
+     - The datasheet's band and power curves are the model's, but the model was checked
+       against the transistors only at +3 dBm; held-out points of its grid were 1.5 to
+       1.75 dB off inside the band and up to 3.5 dB at its edge.
+     - serious
+     - The fit's conditions add 0 and +6 dBm at 1.9 and 2.4 GHz to the power sweep's reach
+       and the band's ends, the 0 dBm conditions weighted 3. ``make sweeps`` runs the whole
+       tripler beside the model at 13 points of the plotted grid at every corner (the power
+       sweep's ends and centre, the band at +3 dBm from 1.8 to 2.5 GHz, the band's ends at
+       0 and +6 dBm) into doc/sweeps/model_check.csv; the datasheet draws a model curve only
+       with its worst difference beside it.
+     - doc/sweeps/model_check.csv and the Model sweeps record, made at 128db13: within 1 dB
+       in the band from 0 to +6 dBm at tt, ff_cold, sf_hot and fs_hot; at ss_cold, 0 dBm,
+       1.34 to 1.47 dB low, after three recorded attempts (failure notes, Model over its
+       grid; ``model_grid`` on the pending list). At -5 dBm up to 7.6 dB (sf_hot), stated
+       beside the curve. ``model_agreement`` stays met.
    * - H3
      - The trim moves the suppression by 0.5 to 1.2 dB, and the datasheet gave the
        architecture's range for the best code as 2 to 13.
@@ -331,7 +347,8 @@ for the first cut, on the schematic.
        on every core, the drawn blocks' one after another on two cores beside it. Each
        drawn block's configuration costs about 2.2 CPU-minutes. The pm bench keeps the
        procedure, because its row is a binding row after trim. The tripler's configuration
-       alone is the critical path, and the 25-minute aim stays missed (``ci_wall_time``).
+       alone is the critical path; the trim bench's dwell of 10 ns instead of 25 ns brings
+       the whole run to 22 min 5 s and 135.4 CPU-minutes (clean clone at 44e65db).
      - The note Run time, per configuration, in every clean-clone run.
    * - H10
      - A drawn leaf's LVS reference cannot carry wire estimates, so the loads of the wires
@@ -340,3 +357,24 @@ for the first cut, on the schematic.
      - The estimates moved into the top's file as ``tripler_wires``, each with its length
        and rate; benches that wire the blocks themselves instantiate it too.
      - Every bench that includes the top; the layout cost table in the README.
+   * - H11
+     - The procedure refused what a tester captures: its extractor asked for about
+       220 GS/s, because it resamples ngspice's uneven steps, and the fixed 0.2 dB check
+       between the halves of a capture refused 9 or 10 of 10 noisy 8-bit captures.
+     - serious
+     - An evenly sampled capture over whole periods is transformed directly from 12.5
+       samples a period up; ngspice's captures are still resampled, with the same spectra
+       as before. The settle check widens the 0.2 dB bound by five standard deviations of
+       the change that the capture's own noise makes, its noise taken from the bins that
+       hold no harmonic. The periods per code are a setting (``--periods``), 4 in
+       simulation; the 5 ns hold is kept.
+     - tests/test_tester_captures.py: 8-bit captures with 5 mV rms at 17 dB and 1 mV rms at
+       27 dB of suppression, 0.27 V of H3, 99 GS/s at 2.2 GHz and 40 GS/s at 2.0 GHz, 64
+       periods a code, 10 seeds each: no capture refused, every code's score within five
+       standard deviations of its own, and a sweep falling 0.2 dB a code from its best at
+       code 11 picked at 11 in 10 of 10 seeds in every case. A straight sweep of 0.6 dB over
+       the codes (0.055 dB a code) picks 11 in only 4 to 6 of 10 seeds, the rest 10 or 9
+       within 0.11 dB of the best: three listed misses (strict xfail), because the 0.05 dB
+       tie hands a neighbour nearer 8 the pick. A capture whose H1 moves 1 dB between its
+       halves is still refused; the old refusal tests pass unchanged
+       (tests/test_harmonics.py, tests/test_trim.py).

@@ -292,9 +292,11 @@ Run time
 the blocks' configurations one after another beside the tripler's (d868384). Cause: the
 tripler's own configuration is the critical path, 25 min 49 s and 26 min 33 s, its CPU time
 grown from about 103 to 143 and 150 CPU-minutes with every block extracted and with the
-machine's spread; its slow-hot main run and its model fault end it on few cores. Fix, not
-yet made: the levers left are shorter dwell and capture where the settling check still
-passes, and the sideband bench at code 8 if its row may be judged untrimmed.
+machine's spread; its slow-hot main run and its model fault end it on few cores. Fix: the
+trim bench settles each code 10 ns instead of 25 ns, which the trim held over temperature had
+shown to agree within 0.032 dB; the sideband bench keeps the procedure. The clean-clone run
+at 44e65db took 22 min 5 s and 135.4 CPU-minutes, trim_loss reading 0.018 dB at worst
+against 0.019.
 
 Model
 -----
@@ -336,6 +338,33 @@ from BIN and RFOUT in the characterisation run: -0.36, -0.37 and -0.29 dB.
 ss_cold (0.37 mS less 0.5 mS), which the fit refuses. Cause: IOUT's voltage follows the
 core's own current through the filter, so a term in s * vo trades against the static surface.
 Fix: one conductance and one capacitance at IOUT, which the injected test tones pin down.
+
+**Model over its grid: off the transistors at 0 dBm.** Fitted from 7 LO
+conditions (-5 to +10 dBm at 2.2 GHz, +3 dBm at 1.8 and 2.5 GHz), the model sweeps at commit
+6a0ebbb held the model within 1 dB of the whole tripler at 0 to +6 dBm in the band at tt
+and fs_hot only: -1.62 dB at sf_hot (1.9 GHz, 0 dBm), -1.58 and -1.53 dB at ss_cold (2.4 and
+1.9 GHz, 0 dBm), -1.17 dB at ff_cold (1.9 GHz, +6 dBm). Three attempts, each refitted from
+the corner's own characterisation at its picked code and run on the model against that
+run's transistor points (development runs, not kept):
+
+1. Weights. The nominal condition weighted 1 or 2 in place of 4: ff_cold stayed at -1.07 and
+   -1.11 dB. The 0 dBm condition weighted 4 as well: ss_cold -1.58, sf_hot -1.37 dB.
+2. Conditions. 0 and +6 dBm at 1.9 and 2.4 GHz added to the characterisation: ss_cold 2.07
+   to 1.79 dB, sf_hot 1.61 to 1.30, ff_cold 1.26 to 0.96, tt 0.69 to 0.75 (one code
+   characterised in each, so the figures differ a little from the sweeps'). With those
+   conditions and the three 0 dBm conditions weighted 3: 1.55, 0.98, 0.94 and 0.67 dB.
+3. The drivers' shape. Against the drivers' own V2, an inverting tanh with different widths
+   either side of its trip point, a tanh of a cubic, and an all-pass in place of the gate's
+   lag each left 0.25 to 0.26 of V2's half range rms at ss_cold, as the lagged tanh does;
+   none was carried into the model.
+
+Cause: at ss_cold the drivers' V2 departs from a lagged tanh (0.13 of its half range rms at
+the nominal condition, against 0.06 at tt), and at 0 dBm the third harmonic climbs 1.4 to
+1.7 dB a dB of drive, so the drivers' error reaches H3 at full size there. Kept: the
+conditions and weights of attempt 2, in the model bench and the sweeps alike. In the sweeps
+at commit 128db13 the model holds within 1 dB in the band from 0 to +6 dBm at tt, ff_cold,
+sf_hot and fs_hot (0.58 to 0.95 dB); at ss_cold it reads 1.47, 1.35 and 1.34 dB low at 0 dBm
+(``model_grid`` on the pending list). The datasheet states each curve's worst beside it.
 
 Benches
 -------

@@ -21,7 +21,7 @@ Method
   codes as the trim bench does, each code captured for 16 periods. The held code's H3 and
   H3-H1 come from its own window in that run; the loss is the best code's H3-H1 less the
   held code's.
-- The stepped runs dwell 10 ns after each code change, against the trim bench's 25 ns
+- The stepped runs dwell 10 ns after each code change, against the 25 ns the trim bench then used
   (the architecture, Benches: 25 ns is 20 time constants of the nodes that a code
   change disturbs, so 10 ns is 8). The extractor's settling check passed every window.
   The runs at ss_cold and ff_cold at -20 C, and at sf_hot and fs_hot at 85 C, repeat the

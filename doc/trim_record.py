@@ -75,7 +75,7 @@ def render(cases, commands, days):
         parts.append(f"Over the {len(samples)} mismatch samples at tt the best code {found}, and code {CENTRE} "
                      f"lies {min(under):.2f} to {max(under):.2f} dB under the best.")
     if sweeps:
-        parts.append("H3-H1 (dB) at each code of the 16-code sweep, each code settled 25 ns:")
+        parts.append("H3-H1 (dB) at each code of the 16-code sweep, each code settled 10 ns:")
         parts.append(table(["case", *map(str, CODES)], sweeps))
     return "\n\n".join(parts), len(failures)
 
