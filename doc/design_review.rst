@@ -230,7 +230,7 @@ for the first cut, on the schematic.
        picked code beside the model, and the datasheet gives the worst difference beside
        its band curves.
      - doc/sweeps/model_check.csv and the Model sweeps record (H2): at 1.9 and 2.4 GHz,
-       +3 dBm, -0.68 dB at worst (ff_cold, 1.9 GHz), in the sweeps made at commit 128db13.
+       +3 dBm, -0.68 dB at worst (ff_cold, 1.9 GHz), in the sweeps made at commit e52021d.
    * - G6
      - The two stretch rows read different frequencies.
      - moderate
@@ -313,7 +313,7 @@ for the first cut, on the schematic.
        sweep's ends and centre, the band at +3 dBm from 1.8 to 2.5 GHz, the band's ends at
        0 and +6 dBm) into doc/sweeps/model_check.csv; the datasheet draws a model curve only
        with its worst difference beside it.
-     - doc/sweeps/model_check.csv and the Model sweeps record, made at 128db13: within 1 dB
+     - doc/sweeps/model_check.csv and the Model sweeps record, made at e52021d: within 1 dB
        in the band from 0 to +6 dBm at tt, ff_cold, sf_hot and fs_hot; at ss_cold, 0 dBm,
        1.34 to 1.47 dB low, after three recorded attempts (failure notes, Model over its
        grid; ``model_grid`` on the pending list). At -5 dBm up to 7.6 dB (sf_hot), stated
@@ -348,7 +348,7 @@ for the first cut, on the schematic.
        drawn block's configuration costs about 2.2 CPU-minutes. The pm bench keeps the
        procedure, because its row is a binding row after trim. The tripler's configuration
        alone is the critical path; the trim bench's dwell of 10 ns instead of 25 ns brings
-       the whole run to 22 min 5 s and 135.4 CPU-minutes (clean clone at 44e65db).
+       the whole run to 17 min 15 s and 95.8 CPU-minutes (clean clone at e52021d).
      - The note Run time, per configuration, in every clean-clone run.
    * - H10
      - A drawn leaf's LVS reference cannot carry wire estimates, so the loads of the wires

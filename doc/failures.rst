@@ -295,7 +295,7 @@ grown from about 103 to 143 and 150 CPU-minutes with every block extracted and w
 machine's spread; its slow-hot main run and its model fault end it on few cores. Fix: the
 trim bench settles each code 10 ns instead of 25 ns, which the trim held over temperature had
 shown to agree within 0.032 dB; the sideband bench keeps the procedure. The clean-clone run
-at 44e65db took 22 min 5 s and 135.4 CPU-minutes, trim_loss reading 0.018 dB at worst
+at e52021d took 17 min 15 s and 95.8 CPU-minutes, trim_loss reading 0.018 dB at worst
 against 0.019.
 
 Model
@@ -340,8 +340,8 @@ core's own current through the filter, so a term in s * vo trades against the st
 Fix: one conductance and one capacitance at IOUT, which the injected test tones pin down.
 
 **Model over its grid: off the transistors at 0 dBm.** Fitted from 7 LO
-conditions (-5 to +10 dBm at 2.2 GHz, +3 dBm at 1.8 and 2.5 GHz), the model sweeps at commit
-6a0ebbb held the model within 1 dB of the whole tripler at 0 to +6 dBm in the band at tt
+conditions (-5 to +10 dBm at 2.2 GHz, +3 dBm at 1.8 and 2.5 GHz), the model sweeps of
+that fit (a development run, not kept) held the model within 1 dB of the whole tripler at 0 to +6 dBm in the band at tt
 and fs_hot only: -1.62 dB at sf_hot (1.9 GHz, 0 dBm), -1.58 and -1.53 dB at ss_cold (2.4 and
 1.9 GHz, 0 dBm), -1.17 dB at ff_cold (1.9 GHz, +6 dBm). Three attempts, each refitted from
 the corner's own characterisation at its picked code and run on the model against that
@@ -362,7 +362,7 @@ Cause: at ss_cold the drivers' V2 departs from a lagged tanh (0.13 of its half r
 the nominal condition, against 0.06 at tt), and at 0 dBm the third harmonic climbs 1.4 to
 1.7 dB a dB of drive, so the drivers' error reaches H3 at full size there. Kept: the
 conditions and weights of attempt 2, in the model bench and the sweeps alike. In the sweeps
-at commit 128db13 the model holds within 1 dB in the band from 0 to +6 dBm at tt, ff_cold,
+at commit e52021d the model holds within 1 dB in the band from 0 to +6 dBm at tt, ff_cold,
 sf_hot and fs_hot (0.58 to 0.95 dB); at ss_cold it reads 1.47, 1.35 and 1.34 dB low at 0 dBm
 (``model_grid`` on the pending list). The datasheet states each curve's worst beside it.
 

@@ -9,54 +9,32 @@ configuration and every planted fault.
 The procedure on a tester and the model over its grid
 -----------------------------------------------------
 
-The clean-clone run at commit 44e65db on 2026-12-23 (8 cores, an empty HOME, nothing else
-running) took 22 min 5 s of wall time and 135.4 CPU-minutes (134.6 user, 0.8 system):
-within both the 25-minute aim and the 170 CPU-minute budget. Two changes since d868384 move
-it: the trim bench settles each code 10 ns instead of 25 ns (651 ns of simulation at a
-corner become 411 ns), and the model bench characterises 11 LO conditions instead of 7. The
-run gave the same verdicts as before and, in the README's tables, the same figures as the
-work-tree run just before it (the CPU columns of the model table aside).
+The clean-clone run at commit e52021d on 2026-12-23 (8 cores, an empty HOME) took 17 min
+15 s of wall time and 95.8 CPU-minutes (94.8 user, 1.0 system): within both the 25-minute
+aim and the 170 CPU-minute budget. Single-threaded design runs of other work shared the
+machine for its first 17 minutes, four to seven ngspice processes at a time, so its wall
+time is an upper figure for this work. Two changes since d868384 move it: the trim bench
+settles each code 10 ns instead of 25 ns (651 ns of simulation at a corner become 411 ns),
+and the model bench characterises 11 LO conditions instead of 7. The run gave the same
+verdicts as before: every block configuration SIGNOFF PASS, the tripler's SIGNOFF OPEN on
+combiner_cut alone (out of reach), both of its planted faults caught, 174 tests passed and 3
+listed misses.
 
 ========================  ============  =============  ==========================================
-configuration, 44e65db    wall time     CPU-minutes    what
+configuration, e52021d    wall time     CPU-minutes    what
 ========================  ============  =============  ==========================================
-tripler                   21 min 48 s   121.5          spec 1044 s, its two faults 264 s
-tripler_core              1 min 42 s    2.3
-tripler_input             1 min 4 s     1.5
-tripler_bias              1 min 23 s    1.9
-tripler_core_passives     1 min 17 s    1.8
-tripler_hpf               1 min 15 s    1.8
-tripler_buffer            1 min 13 s    1.7
-tripler_decap             1 min 46 s    2.5
+tripler                   16 min 46 s   84.7           spec 793 s, its two faults 212 s
+tripler_input             1 min 5 s     1.5
+tripler_bias              59 s          1.4
+tripler_core              1 min 13 s    1.7
+tripler_core_passives     1 min 5 s     1.5
+tripler_hpf               1 min 8 s     1.4
+tripler_buffer            1 min 15 s    1.5
+tripler_decap             1 min 11 s    1.5
 ========================  ============  =============  ==========================================
-
-A second clean-clone run, at commit 671672f (changes since 44e65db: documents, the pending
-list and the datasheet's plotting script, none of which CI runs but the pending list it
-prints), took 20 min 38 s and 121.4 CPU-minutes (120.7 user, 0.7 system), with the same
-verdicts and the same figures in the README's tables.
-
-========================  ============  =============  ==========================================
-configuration, 671672f    wall time     CPU-minutes    what
-========================  ============  =============  ==========================================
-tripler                   20 min 12 s   108.3          spec 905 s, its two faults 306 s
-tripler_core              1 min 22 s    1.9
-tripler_input             1 min 26 s    2.0
-tripler_bias              1 min 25 s    2.2
-tripler_core_passives     1 min 6 s     1.5
-tripler_hpf               1 min 2 s     1.4
-tripler_buffer            1 min 11 s    1.6
-tripler_decap             1 min 13 s    1.7
-========================  ============  =============  ==========================================
-
-Bench times at tt and ss_cold in that run, from the first to the last file in each run
-folder: trim 329 s and 324 s (337 to 483 s at 25 ns in earlier runs), main 225 s and 295 s,
-model 167 s and 210 s (103 to 144 s with 7 conditions), pm 146 s and 159 s. pytest took
-under 10 s. A work-tree run of the same sources just before took 21 min 55 s and 138.7
-CPU-minutes (``make signoff``).
 
 ``make sweeps``' model sweeps with their 13 transistor points a corner ran outside CI, at
-five corners at once: about 13 minutes a corner at tt (618 CPU-s of transistor points) and
-about 20 minutes for the five.
+three corners at once, in about 10 minutes for the five corners.
 
 Every block drawn
 -----------------
@@ -96,7 +74,7 @@ CPU-minutes (spec and faults as before, the faults 262 s). Both runs gave the sa
 and the same table of figures. The tripler's configuration is the whole run's critical
 path, so the order of the others does not shorten it, and its own CPU time has moved from
 120 to 150 CPU-minutes between runs of the same work on this machine. The 25-minute aim
-stayed missed in those runs (``ci_wall_time`` on the pending list until the run at 44e65db); the CPU budget held, with 3.3
+stayed missed in those runs (``ci_wall_time`` on the pending list until the trim bench's shorter dwell); the CPU budget held, with 3.3
 CPU-minutes to spare in the slower run.
 
 ========================  ============  =============

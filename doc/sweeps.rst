@@ -3,7 +3,7 @@ Model sweeps
 
 .. model sweeps: begin
 
-Made on 2026-12-23 at commit 128db13 by ``signoff sim signoff/tripler.toml model_sweeps --corner tt,ss_cold,ff_cold,sf_hot,fs_hot -j 5 --out build/sweeps/model`` (``make sweeps``). At each corner the model is fitted from block simulations in the same run (every block with transistors extracted, fingers merged back; the passive blocks extracted; the inductor its lumped model), and the trim procedure picks the corner's code on the transistors. Every curve is the model's. The whole tripler (transistors, as the sign-off extracts it) runs beside the model at 13 points of the plotted grid at every corner, at the picked code: -5, 0, +3, +6 and +10 dBm at 2.2 GHz; 1.8, 1.9, 2.4 and 2.5 GHz at +3 dBm; 1.9 and 2.4 GHz at 0 and +6 dBm. Records: doc/sweeps/power.csv, doc/sweeps/code_frequency.csv and doc/sweeps/model_check.csv; plots: doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png.
+Made on 2026-12-23 at commit e52021d by ``signoff sim signoff/tripler.toml model_sweeps --corner tt,ss_cold,ff_cold,sf_hot,fs_hot -j 3 --out build/sweeps/model`` (``make sweeps``). At each corner the model is fitted from block simulations in the same run (every block with transistors extracted, fingers merged back; the passive blocks extracted; the inductor its lumped model), and the trim procedure picks the corner's code on the transistors. Every curve is the model's. The whole tripler (transistors, as the sign-off extracts it) runs beside the model at 13 points of the plotted grid at every corner, at the picked code: -5, 0, +3, +6 and +10 dBm at 2.2 GHz; 1.8, 1.9, 2.4 and 2.5 GHz at +3 dBm; 1.9 and 2.4 GHz at 0 and +6 dBm. Records: doc/sweeps/power.csv, doc/sweeps/code_frequency.csv and doc/sweeps/model_check.csv; plots: doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png.
 
 =======  ===========  ==================  ===========================  =======================================  =================================  =====================================  ============================
 corner   picked code  H3 at +3 dBm (dBm)  least H3, 1.8-2.5 GHz (dBm)  least fundamental cut, 1.8-2.5 GHz (dB)  code-frequency points under 10 dB  model error, band at 0 to +6 dBm (dB)  model error, whole grid (dB)
