@@ -1,5 +1,10 @@
-"""Phase-modulation bench: sideband growth through the tripler, and the additive noise floor."""
+"""Phase-modulation bench: sideband growth through the tripler, and the additive noise floor.
 
+--top takes another top by name; a differential top's pins carry the same modulated tone in
+anti-phase, and the input's sidebands are read from the difference of its pins.
+"""
+
+import argparse
 import math
 import os
 import sys
@@ -7,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, bench_main, run_ngspice, source_amplitude, write_deck
+from tripler.capture import CAPTURE, TOPS, bench_main, pins, run_ngspice, top_saves, write_deck
 from tripler.harmonics import read_wrdata
 from tripler.measure import phasors, sideband_dbc
 from tripler.trim import trim_on_ngspice
@@ -19,20 +24,34 @@ SETTLE = 25e-9
 WINDOW = 1 / MODULATION     # 50 ns: whole periods of the carrier, its third harmonic and the tone
 
 
+def modulated(amplitude, phase_deg):
+    """The source's waveform: the carrier phase-modulated by the tone, at the pin's amplitude and phase."""
+    # ngspice orders SFFM as (offset, amplitude, modulating tone, index, carrier, delay, tone's
+    # phase, carrier's phase); its phase term is INDEX * sin(2 pi fm t), a phase modulation of
+    # that index. The carrier at 180 degrees is the whole waveform inverted, the anti-phase pin's
+    phase = f" 0 0 {phase_deg:.12g}" if phase_deg else ""
+    return f"SFFM(0 {amplitude:.6g} {MODULATION:.12g} {INDEX} {CARRIER:.12g}{phase})"
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
-    code = trim_on_ngspice(workdir=folder).code
+    code = trim_on_ngspice(workdir=folder, top=top).code
     print(f"code = {code}")
 
-    # ngspice orders SFFM as (offset, amplitude, modulating tone, index, carrier); its phase
-    # term is INDEX * sin(2 pi fm t), a phase modulation of that index
-    source = f"SFFM(0 {source_amplitude(3.0):.6g} {MODULATION:.12g} {INDEX} {CARRIER:.12g})"
     deck = folder / "pm.sp"
-    saves = ("v(RFIN)", "v(RFOUT)")
-    write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=source)
+    saves = top_saves(("v(RFIN)", "v(RFOUT)"), top)
+    write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=modulated, top=top)
     run_ngspice(deck, folder / "pm.log", outputs=[CAPTURE])
-    t, rfin = read_wrdata(folder / CAPTURE, 4, 1)
-    _, rfout = read_wrdata(folder / CAPTURE, 4, 3)
+    waves = {}
+    for index, name in enumerate(saves):
+        t, waves[name] = read_wrdata(folder / CAPTURE, 2 * len(saves), 2 * index + 1)
+    rfout = waves["v(RFOUT)"]
+    # the LO as the top takes it: its only pin, or the first pin less the anti-phase one
+    ports = [waves[f"v({pin.port})"] for pin in pins(top)]
+    rfin = ports[0] - ports[1] if len(ports) == 2 else ports[0]
 
     tones_in = phasors(t, rfin, [CARRIER - MODULATION, CARRIER, CARRIER + MODULATION], SETTLE, WINDOW)
     third = 3 * CARRIER
@@ -46,8 +65,8 @@ def main():
     # .noise linearises at the quiescent point, which the driven circuit never sits in,
     # so this floor is an estimate
     deck = folder / "noise.sp"
-    write_deck(deck, None, code, CARRIER, saves=(),
-               extra_lines=[f"noise v(RFOUT) Vin lin 1 {third:.6g} {third:.6g}",
+    write_deck(deck, None, code, CARRIER, saves=(), top=top,
+               extra_lines=[f"noise v(RFOUT) {pins(top)[0].source} lin 1 {third:.6g} {third:.6g}",
                             "setplot noise1", "wrdata noise.txt onoise_spectrum"])
     run_ngspice(deck, folder / "noise.log", outputs=["noise.txt"])
     _, density = read_wrdata(folder / "noise.txt")

@@ -15,16 +15,20 @@ from tripler.measure import settle_time
 F0 = 2.2e9
 
 
-def main():
-    capture = Path(os.environ["SIGNOFF_DIR"]) / "startup.txt"
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def settle_ns(capture, vdd):
+    """The start-up time, ns, from a capture of v(RFOUT) and v(VDD) in that order."""
     t, rfout = read_wrdata(capture, 4, 1)
     _, supply = read_wrdata(capture, 4, 3)
     above = np.flatnonzero(supply >= 0.9 * vdd)
     if not len(above):
         raise RuntimeError("the supply never reached 90%")
     settled = settle_time(t, rfout, 3 * F0, 4 / F0)
-    print(f"settle_ns = {max(settled - t[above[0]], 0) * 1e9:.2f}")
+    return max(settled - t[above[0]], 0) * 1e9
+
+
+def main():
+    capture = Path(os.environ["SIGNOFF_DIR"]) / "startup.txt"
+    print(f"settle_ns = {settle_ns(capture, float(os.environ['SIGNOFF_VDD'])):.2f}")
 
 
 if __name__ == "__main__":

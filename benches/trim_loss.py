@@ -1,16 +1,17 @@
 """Trim bench: the procedure's pick against the best of all 16 codes, each settled 10 ns.
 
 Beside each code's suppression at RFOUT it gives the combiner's own cut, from its current into
-the filter.
+the filter. --top takes another top by name.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import bench_main, ngspice_capture
+from tripler.capture import TOPS, bench_main, ngspice_capture
 from tripler.harmonics import extract
 from tripler.measure import combiner_cut_db
 from tripler.trim import CODES, schedule, trim_on_ngspice
@@ -24,11 +25,14 @@ PERIODS = 16
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
-    picked = trim_on_ngspice(F0, workdir=folder).code
+    picked = trim_on_ngspice(F0, workdir=folder, top=top).code
 
     windows, stop = schedule(F0, settle_first=DWELL, hold=DWELL, periods=PERIODS)
-    captures = ngspice_capture(windows, stop, F0, workdir=folder, combiner=True)
+    captures = ngspice_capture(windows, stop, F0, workdir=folder, combiner=True, top=top)
     suppression, cut = {}, {}
     for code, _, start, _ in windows:
         t, v, current = captures[code]

@@ -119,7 +119,7 @@ def test_missing_code_raises():
 def test_periods_passed_on(monkeypatch):
     seen = []
 
-    def capture(windows, stop, f0, pin_dbm, workdir, header=None):
+    def capture(windows, stop, f0, pin_dbm, workdir, header=None, top="tripler", imbalance=(0.0, 0.0)):
         seen.append(windows)
         return fake_capture([])(windows, stop, f0)
     monkeypatch.setattr(tripler.capture, "ngspice_capture", capture)

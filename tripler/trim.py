@@ -81,10 +81,12 @@ def run_procedure(capture, f0=2.2e9, periods=PERIODS):
     return TrimResult(pick_code(scores), h1, h3, scores)
 
 
-def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None, periods=PERIODS):
-    """The procedure with the ngspice back end as its capture."""
+def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None, periods=PERIODS, top="tripler",
+                    imbalance=(0.0, 0.0)):
+    """The procedure with the ngspice back end as its capture, on a top by name and its LO's imbalance."""
     from .capture import ngspice_capture
-    return run_procedure(lambda windows, stop, f: ngspice_capture(windows, stop, f, pin_dbm, workdir, header=header),
+    return run_procedure(lambda windows, stop, f: ngspice_capture(windows, stop, f, pin_dbm, workdir, header=header,
+                                                                  top=top, imbalance=imbalance),
                          f0, periods)
 
 
