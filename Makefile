@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/tripler.toml
+DIFF := signoff/tripler_diff.toml
 CORE := signoff/tripler_core.toml
 RUN := build/signoff/tripler
 OSDI := build/osdi/tripler.osdi
@@ -12,7 +13,7 @@ WITH_MOS := tripler_bias tripler_core tripler_buffer tripler_decap
 GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(WITH_MOS:%=build/extracted/%_merged.spice)
 
-.PHONY: deps tripler test pytest layout extract model signoff tables blocks readme layout-cost layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
+.PHONY: deps tripler tripler-diff test pytest layout extract model signoff tables blocks readme layout-cost layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
 
 # the packages the project imports, from requirements.txt
 deps:
@@ -22,6 +23,10 @@ deps:
 tripler: deps
 	$(MAKE) extract
 	signoff sim $(CONFIG) function --corner tt
+
+# the differential-input mode at the typical corner, code 8, 2.2 GHz: its output spectrum
+tripler-diff: deps
+	signoff sim $(DIFF) function --corner tt
 
 test: deps
 	$(MAKE) pytest signoff
@@ -50,10 +55,10 @@ $(OSDI): veriloga/tripler.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The tripler's configuration takes every core; beside it the drawn blocks' configurations run
-# one after another on two, so they fill the cores that its long benches leave idle at its
-# end. Each one's log and time are printed after all have ended, and any that failed fails
-# the target.
+# The tripler's configuration takes every core; beside it the differential mode's runs on four,
+# and the drawn blocks' configurations one after another on two, so they fill the cores that
+# the long benches leave idle. Each one's log and time are printed after all have ended, and
+# any that failed fails the target.
 BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 signoff: extract model
 	@echo "pending:"; sed 's/^/  /' signoff/pending
@@ -62,10 +67,11 @@ signoff: extract model
 	    /usr/bin/time -f "$$name: %e s wall, %U s user, %S s system" -o build/logs/$$name.time \
 	        signoff run $${@:2} $$1 > build/logs/$$name.log 2>&1; }; \
 	run $(CONFIG) & tripler=$$!; \
+	run $(DIFF) -j 4 & diff=$$!; \
 	( status=0; for config in $(BLOCK_CONFIGS); do run $$config -j 2 || status=1; done; exit $$status ) & blocks=$$!; \
-	status=0; wait $$tripler || status=1; wait $$blocks || status=1; \
-	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/logs/$$(basename $$config .toml).log; done; \
-	echo "time per configuration:"; for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/logs/$$(basename $$config .toml).time; done; \
+	status=0; wait $$tripler || status=1; wait $$diff || status=1; wait $$blocks || status=1; \
+	for config in $(BLOCK_CONFIGS) $(DIFF) $(CONFIG); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "time per configuration:"; for config in $(BLOCK_CONFIGS) $(DIFF) $(CONFIG); do cat build/logs/$$(basename $$config .toml).time; done; \
 	exit $$status
 
 # sg13_lv tables at every corner
@@ -83,8 +89,9 @@ blocks: extract
 	done
 
 # README results table, from the last whole run
+DIFF_RUN := build/signoff/tripler_diff
 readme:
-	$(PYTHON) doc/results_table.py $(RUN) README.md
+	$(PYTHON) doc/results_table.py $(RUN) README.md $(DIFF_RUN)
 
 # outside CI: every row on the schematic, beside the last whole run with every block extracted
 SCHEMATIC_RUN := build/signoff/tripler.schematic
