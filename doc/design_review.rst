@@ -7,7 +7,8 @@ timing and the DC level at IOUT (C1 to C3). The first cut was reviewed again bef
 was drawn, for margins, layout, extraction and CI time (F1 to F7). The drawn core and the
 model were reviewed in turn, with the plan for the next steps (G1 to G13), and then the
 combiner work and the plan for the drawn blocks and the differential mode (H1 to H11; the
-rows here are those that the drawn blocks, the procedure and the model cover). Each finding
+rows here are those that the drawn blocks, the procedure, the model and the differential mode's first
+cut cover). Each finding
 below names its failing case as the reviewers worked it by hand, the fix made, and the run
 or test that covers it today. A
 figure names its run and says whether the core was extracted; R and C rows are as they stood
@@ -339,6 +340,42 @@ for the first cut, on the schematic.
        and 11.48 dB with every block extracted (the layout cost run and the whole run at
        1a4e0fe); the row ``input_return_loss`` is met at 12.13 dB or more. The 12 dB
        target at code 15 stays missed (``margin_return_loss``).
+   * - H6
+     - An unbalanced LO's common mode, A sin(delta/2) on every gate, passes the combiner
+       uncut and in quadrature with the differential products, so no code nulls it.
+     - serious
+     - The pins' loads evened (a 0.1 pF pad on V1, the V1N termination half at 59 ohm for
+       the inner feeds' load: 0.41 and 0.43 pF, 48 ohm each); the outer pair on the VBN
+       replica; the common mode worked out in the note Differential combiner.
+     - The rows ``fund_sup_imbalance_plus`` and ``_minus`` and ``h2_sup_imbalance_plus``
+       and ``_minus`` of signoff/tripler_diff.toml: the benches ``imbalance_plus`` and
+       ``imbalance_minus`` at every corner, the pins +10 degrees and +1 dB, and -10 degrees
+       and -1 dB, apart, the procedure picking its code with that LO. Their figures are in
+       the README (Differential-input mode); the rows they miss stand on the pending list.
+   * - H7
+     - With AC-coupled inner gates, a bit cleared by moving its gates' bias through a
+       20 kohm feed takes 21 to 98 ns against the procedure's 5 ns hold.
+     - serious
+     - No bias moves: the code sets the inner pair's width, each bit's fingers joined to the
+       coupled gate by a transmission gate and waiting at an off level (NOFF, POFF) when
+       cleared; feeds of 1.5 kohm and 780 ohm return the charge a joining bit brings. The
+       series switches at the fingers' sources were tried first and cost the cut (failure
+       notes, Differential combiner).
+     - The row ``bias_step`` (bench ``code_step``, steps 7 to 8 and 15 to 0 at ss_cold and
+       ff_cold, the inner gates' DC 5 ns after the step, at most 5 mV); the trim bench and
+       the procedure at every corner. With the pins -10 degrees and -1 dB apart at ss_cold
+       the procedure still refuses a capture (failure notes, A code's settling within the
+       hold).
+   * - H8
+     - In the paper's mode the outer pair sets the current, so a P/N split of the two
+       unrelated replicas flows into IOUT's divider.
+     - serious
+     - The outer PMOS mirrors a PMOS replica fed with a copy of the VBN replica's current, and
+       is twice the NMOS, so at rest both carry one current.
+     - The row ``iout_dc`` (``main.iout_dc_dev_frac``, IOUT's DC level from VDD/2 under drive,
+       at every corner); ``iout_dc_min_frac`` and ``iout_dc_max_frac`` in every sample of the
+       mismatch run. Under drive the cut's own P/N asymmetry moves it beyond 0.05 VDD at the
+       skewed corners (README; pending list).
    * - H9
      - Six block configurations and the differential mode would take the run to about 194
        CPU-minutes and 33 minutes, one configuration after another.

@@ -375,3 +375,108 @@ the source line follows that order.
 
 **.noise with a save list.** ``pm``'s noise deck saved only v(RFOUT), and ngspice then saved
 nothing for the noise analysis. Fix: no save list in that deck.
+
+Differential combiner
+---------------------
+
+Development runs of the differential mode (``tripler_diff``), every block from its schematic,
+2.2 GHz, +3 dBm a pin, fundamental suppression and H3 at RFOUT and the combiner's own cut
+from its current into the filter; not kept. The note Differential combiner reasons from them.
+
+**Width bits with switches at their sources.** The first trim put each bit's inner fingers
+on the shared coupled gate and a series switch between their sources and nd (pd): code 8 gave
+-3.3 dB of cut and 15.5 dB of suppression at tt, against +3.9 and 21.1 dB for a fixed 90 um
+inner pair, and H3 fell to -11.8 dBm (tt) and -14.2 dBm (ss_cold). Cause: a cleared bit's
+fingers still take the gate's swing, charge their floating sources through the channel every
+period, and load IOUT with their drains. Fix: a cleared bit's gates held at the rail (the
+transmission-gate cell below).
+
+**The outer pair as the trim.** The outer pair's fingers switched at their sources (rail
+side) left the cut flat over the codes (-4.9 to -3.9 dB at tt); switched at their drains, the
+switches' resistance slowed nd and the cut fell to -11.4 dB at code 15. Held off at their
+gates through transmission gates, the outer width moved the cut strongly, from +4.4 to -7.3
+dB at tt, but every corner's optimum lay at or below code 0, with H3 at -12.0 dBm at tt there.
+Fix: the trim stays on the inner pair, as the specification describes.
+
+**Bias trim with fast feeds (Feeds).** The inner replicas' width set by the code (a bias
+step of about 12 mV a code) settles within the 5 ns hold only through feeds of 1 ns or less:
+500 and 300 ohm into the inner couplings. With them the code moved the cut by 0.2 dB (-1.1 to
+-0.9 dB at tt), where the same gate biases through 5 kohm feeds gave +8.5 to +1.0 dB. With
+ideal bias sources behind the fast feeds the cut was still -1.5 dB against +8.5 dB. Cause:
+the feeds load V1N with about 190 ohm and lead the inner gates' phase by 5 to 6 degrees
+against the outer gates', and the deep cut is a null of the fundamental that a few degrees
+of skew fill. Matching the outer feeds' time constant (1 kohm and 480 ohm) brought the cut
+back to +1.8 dB at code 0 but cost 1.5 to 3 dB of H3. Fix: the width trim, with feeds no
+faster than a code's settling needs (below).
+
+Third harmonic at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the width trim, H3 sits at -13.0 to -13.8 dBm at ss_cold and sf_hot at every code,
+against -12 dBm (``h3_out``, specification limit). Three attempts, each scanned over the codes
+at tt and ss_cold:
+
+1. Both pairs wider (outer 80 um, inner 80 to 155 um): H3 unchanged at ss_cold (-14.2 dBm)
+   and the cut lower (-3.2 dB at tt, best code). Cause: IOUT's drains grow with the inner
+   pair and shunt the third harmonic as fast as the current grows.
+2. The inner pair narrower, 45 to 90 um, its PMOS 1.5 or 2 times the NMOS: H3 -13.3 to -13.6
+   dBm at ss_cold, 0.6 dB better; the suppression's optimum moved to codes 11 to 15.
+3. The outer pair wider against a narrow inner pair (outer 90 um, inner 45 to 90 um), and the
+   inner replicas 20% stronger: H3 -11.2 to -11.6 dBm at ss_cold, met, but the suppression
+   at tt fell to 12.6 to 15.8 dB with its best at code 15, and the cut to -2.7 dB.
+
+Kept: the outer pair at 75 um and the inner pair from 55 to 115 um, the balance that puts the
+best code inside 3 to 12 at tt, ss_cold and sf_hot with the fundamental 10 dB or more below
+H3 everywhere; H3 at ss_cold and sf_hot stays about 1 dB short.
+
+A code's settling within the hold (H7)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the width trim's bits joining through transmission gates, a bit that joins brings its
+gates' charge from the rail to the coupled node; at the step 7 to 8 (bit 3 joins, bits 0 to 2
+leave) the inner NMOS gate fell 36 mV and the PMOS gate rose 25 mV (``code_step``, tt). With
+5 kohm feeds the procedure refused code 8's capture at tt, H1 moving 0.27 dB between its
+halves. Attempts, each with ``code_step`` and the trim bench:
+
+1. Feeds of 2 kohm and 1 kohm (the outer feeds at the same time constants, 4.2 and 2.6
+   kohm): 12.8 mV left 5 ns after the step at tt; the procedure still refused code 8 at
+   sf_hot (0.29 dB) and with the pins -10 degrees and -1 dB apart at tt (0.30 dB), and the
+   suppression at tt fell from 16.3 to 15.1 dB.
+2. A capacitor from each bit's own inverter to the node, 0.7 fF per um of the bit's fingers,
+   to put the charge back: 16.6 mV at 7 to 8 and 26.4 mV at 15 to 0. Cause: the capacitor
+   steps both ways, while a bit that leaves takes its charge with it and moves the node by
+   nothing.
+3. The replicas at 0.4 to 0.6 mA with 2 pF each, and feeds of 1.5 kohm and 780 ohm: 6.9 to
+   8.3 mV; then the cleared bits' gates held at a quarter of VDD from either rail in place of
+   the rails (NOFF, POFF), 0.45 V from the nodes' bias rather than 0.78 V: 2.9 to 4.7 mV at
+   every corner, within the 5 mV row.
+
+Kept: attempt 3, at 15.0 dB of suppression at tt (code 7) against 16.3 dB with 5 kohm feeds.
+Left: with the pins -10 degrees and -1 dB apart at ss_cold the procedure still refuses code
+8, H1 moving 1.7 dB between the halves, and 0.23 dB with 1 kohm and 500 ohm feeds (2.6 mV left
+at 5 ns): there the fundamental at RFOUT sits about 21 dB under H3, near the cut's null, so a
+residue of a millivolt on the inner gates moves H1 by a fifth of a dB. The centre tap's
+divider at 750 ohm a side (4 ns to settle at power-up against 16 ns) left it refused at
+ss_cold (0.86 dB, code 6) and at sf_hot (0.21 dB, code 4) with that LO; not kept.
+
+The fundamental 20 dB below H3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the kept sizes the best code gives 16.3 dB at tt, 15.2 dB at ff_cold and 11.8 dB at
+fs_hot, against 24.1 and 21.0 dB at ss_cold and sf_hot. Three attempts:
+
+1. The outer pair's bias weaker (its gates 0.05 to 0.2 V under VBN, development runs with
+   a fixed inner pair): at ff_cold, 0.15 V weaker with the inner gates 0.08 V weaker gave
+   28.1 dB and +8.9 dB of cut, but H3 fell to -12.5 dBm there and below -14 dBm at the slow
+   corners, which need the outer current. Cause: the VBN replica gives 16 to 34 uA/um over the
+   corners, 0.17 to 0.29 V of overdrive, while the cut wants about 0.15 V everywhere.
+2. A threshold-referred inner bias (a diode at 2 uA/um on a VDD-proportional step): VBIN - Vt
+   spanned 0.30 to 0.44 V over the corners, against 0.28 to 0.47 V for the plain replica;
+   no better.
+3. The termination halves at 60 ohm, for 10% more swing at every gate: 18.0 dB at tt (code
+   7) with the kept sizes, 20.4 dB with the outer pair at 60 um, 27.1 dB at ss_cold (code
+   11), H3 unchanged; but each pin then sees 60 ohm against the input block's 50 ohm to AC
+   ground. Kept at 50 ohm.
+
+The row stays unmet at tt, ff_cold and fs_hot; a bias that holds the inner and outer gates'
+overdrive against threshold (a constant-overdrive replica) is the next step.

@@ -268,6 +268,66 @@ cut at -20 and 85 C (ss_cold at 85 C).
 ![Model: fundamental suppression over the band](doc/img/sweeps_code_frequency.png)
 ![Trim held over temperature](doc/img/temperature_hold.png)
 
+## Differential-input mode
+
+A second top, `tripler_diff` (netlist/tripler_diff.spice), takes the LO as two anti-phase
+pins, as a synthesizer's VCO or divider delivers it, so that the combiner's inner pair sees
+the LO's other phase, V1N, in place of a gate's output: the technique paper's own mode. It
+shares the bias, filter, inductor, buffer and decoupling blocks with `tripler`, which stays
+as it is. It is a first cut on the schematic: every block from its netlist, every row of
+`signoff/tripler_diff.toml` benched at every corner. The note Differential combiner
+(doc/combiner_diff.rst) works out its sizes; the failure notes (Differential combiner)
+record each attempt at a missed row.
+
+| port | direction | function |
+|---|---|---|
+| RFINP, RFINN | in | LO input, two anti-phase pins, each 50 ohm to AC ground, AC-coupled, 1.9 to 2.4 GHz at +3 dBm a pin |
+| RFOUT | out | third harmonic into 50 ohm, AC-coupled |
+| T0..T3 | in | static trim code, T0 the LSB; open pins read code 8 |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | |
+
+```
+RFINP --C1 21.6p-- V1 --+-- 0.65 pF --> MPO/MNO outer pair (VBN; VBPO from a copy of VBN's current)
+                        |                   |  pd / nd
+                   50 ohm rppd              |
+                        CT (VDD/2 by 3k/3k, 10.8 pF)
+                   59 ohm rppd              |
+                        |                   |
+RFINN --C1 21.6p-- V1N -+-- 1.4/3.6 pF --> MPI/MNI inner pair: base 55 um (N) + trim bits 4, 8, 16, 32 um,
+                                            each bit's gates joined through a transmission gate,
+                                            held at NOFF/POFF when cleared; bias from 0.6 mA replicas
+                                            |
+                                          IOUT --> tripler_hpf --> tripler_buffer --> RFOUT
+```
+
+| block | file | contents |
+|---|---|---|
+| tripler_input_diff | netlist/tripler_input_diff.spice | a 21.6 pF C1 per pin; the termination's two rppd halves from V1 and V1N to the centre tap CT, held at VDD/2 by a 3 kohm divider and 10.8 pF |
+| tripler_core_diff | netlist/tripler_core_diff.spice | the outer pair (75 and 150 um) on V1, the inner pair (55 to 115 um and 110 to 230 um) on V1N, their replicas, couplings and feeds, the trim bits, IOUT's divider and the pin ties |
+| tripler_diff | netlist/tripler_diff.spice | the top with the shared blocks and the wires between blocks (tripler_diff_wires) |
+
+Three parts differ from the specification's description of the circuit, each measured: the
+trim's bits join the inner pair through transmission gates and wait at off levels (the
+series switches at the fingers' sources that the review proposed left the cut at -3.3 dB at
+code 8 against +3.9 dB for a fixed pair); the V1N half of the termination is 59 ohm, so that
+with the inner feeds' load each pin sees the same 48 ohm; and the inner gates' feeds are 1.5
+kohm and 780 ohm, so that a code settles within the procedure's 5 ns hold, which costs about
+1.2 dB of the fundamental's cut at tt against 5 kohm.
+
+The mode's results from the whole run (`signoff run signoff/tripler_diff.toml`, the rows
+of the specification with the differential drive and the mode's own targets):
+
+<!-- diff results: begin -->
+<!-- diff results: end -->
+
+**LO balance.** The mode's rows hold their figures only with a balanced LO: a phase error of
+delta between the pins leaves a common mode of A sin(delta/2) on every gate, in quadrature
+with the differential drive, which no code nulls (H6). The rows `fund_sup_imbalance_plus`
+and `_minus` give the fundamental with the pins 10 degrees and 1 dB apart each way, the
+procedure picking its code with that LO; the table above gives what balance the 20 dB target
+needs at the corners where it is met balanced.
+
 ## Planted faults
 
 Each is a patch in tests/faults that the sign-off applies to a copy of the project, and each
@@ -346,4 +406,5 @@ bench, a reset test in Icarus, the OpenROAD flow and its slack) have nothing to 
 - doc/sweeps.rst: the model's power and code-by-frequency sweeps at every corner.
 - doc/temperature_hold.rst: the trim picked at 27 C and held at -20 and 85 C, on transistors.
 - doc/combiner.rst: what sets the combiner's own cut at 1.2 V.
+- doc/combiner_diff.rst: the differential mode's combiner: headroom, the cut, the trim's knob, an unbalanced LO.
 - doc/mismatch_record.rst: the main bench over mismatch samples at the least-suppression corner.
