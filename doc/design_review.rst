@@ -385,7 +385,12 @@ for the first cut, on the schematic.
        drawn block's configuration costs about 2.2 CPU-minutes. The pm bench keeps the
        procedure, because its row is a binding row after trim. The tripler's configuration
        alone is the critical path; the trim bench's dwell of 10 ns instead of 25 ns brings
-       the whole run to 17 min 15 s and 95.8 CPU-minutes (clean clone at e52021d).
+       the whole run to 17 min 15 s and 95.8 CPU-minutes (clean clone at e52021d). The
+       differential mode's configuration runs beside it on four cores; its main bench
+       leaves out the code ends and the untrimmed band, which no row of the mode reads.
+       With it the whole run took 22 min 19 s and 161.0 CPU-minutes (clean clone at
+       a9c9db9), the mode's configuration 61.1 CPU-minutes against its 50
+       (``diff_ci_budget`` on the pending list).
      - The note Run time, per configuration, in every clean-clone run.
    * - H10
      - A drawn leaf's LVS reference cannot carry wire estimates, so the loads of the wires

@@ -6,6 +6,34 @@ GNU time around it and around each configuration (``make signoff`` writes build/
 The budget is 25 minutes and 170 CPU-minutes for the whole run on 8 cores, every
 configuration and every planted fault.
 
+The differential-input mode
+---------------------------
+
+The clean-clone run at commit a9c9db9 on 2026-12-24 (8 cores, an empty HOME, nothing else
+running) took 22 min 19 s of wall time and 161.0 CPU-minutes (159.3 user, 1.7 system):
+within the 25-minute aim and the 170 CPU-minute budget. The differential mode's configuration
+runs beside the tripler's on four cores and ends last; it took 61.1 CPU-minutes against its
+budget of 50 (``diff_ci_budget`` on the pending list). Its benches in that run, from the
+first to the last file of each run folder (wall time, the machine shared with the tripler's
+configuration): main 318 to 494 s a corner (the procedure, three 16-period captures, both
+pins' return losses), trim 156 to 214 s, each imbalance bench 50 to 94 s, pm 111 to 124 s,
+startup 47 to 66 s, function 25 to 30 s, code_step 37 and 38 s; main's mismatch samples 137
+to 309 s each.
+
+========================  ============  =============  ==========================================
+configuration, a9c9db9    wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   21 min 15 s   88.6           spec 1044 s, its two faults 230 s
+tripler_diff              21 min 54 s   61.1           spec 1314 s, on four cores
+tripler_input             1 min 49 s    1.7
+tripler_bias              1 min 40 s    1.7
+tripler_core              1 min 41 s    1.8
+tripler_core_passives     1 min 25 s    1.5
+tripler_hpf               1 min 17 s    1.4
+tripler_buffer            1 min 23 s    1.4
+tripler_decap             1 min 32 s    1.5
+========================  ============  =============  ==========================================
+
 The procedure on a tester and the model over its grid
 -----------------------------------------------------
 
