@@ -77,7 +77,8 @@ at codes 7 (tt, 16.3 dB of fundamental suppression at RFOUT), 11 (ss_cold, 24.1 
 (sf_hot, 21.0 dB), and below the range's strongest end at ff_cold and fs_hot, where the
 suppression peaks at 15.2 and 11.8 dB without the combiner's own cut reaching 0 dB. The trim
 bench of the whole run gives each corner's figures over the 16 codes with the feeds kept
-(below); the README gives them.
+(below); the README gives each corner's picked and best code: 11, 11, 11, 7 and 7 at tt,
+ss_cold, ff_cold, sf_hot and fs_hot (clean-clone run at a9c9db9), inside 3 to 12.
 
 The trim: width or bias
 -----------------------

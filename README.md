@@ -296,7 +296,7 @@ RFINP --C1 21.6p-- V1 --+-- 0.65 pF --> MPO/MNO outer pair (VBN; VBPO from a cop
                         |                   |
 RFINN --C1 21.6p-- V1N -+-- 1.4/3.6 pF --> MPI/MNI inner pair: base 55 um (N) + trim bits 4, 8, 16, 32 um,
                                             each bit's gates joined through a transmission gate,
-                                            held at NOFF/POFF when cleared; bias from 0.6 mA replicas
+                                            held at NOFF/POFF when cleared; bias from 0.4-0.6 mA replicas
                                             |
                                           IOUT --> tripler_hpf --> tripler_buffer --> RFOUT
 ```
