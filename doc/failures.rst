@@ -480,3 +480,37 @@ fs_hot, against 24.1 and 21.0 dB at ss_cold and sf_hot. Three attempts:
 
 The row stays unmet at tt, ff_cold and fs_hot; a bias that holds the inner and outer gates'
 overdrive against threshold (a constant-overdrive replica) is the next step.
+
+IOUT's DC level under drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The outer currents are one current at rest (H8), but under drive the cut is not the same on
+the two sides, and IOUT sits 0.085 VDD (tt, ss_cold) and 0.130 VDD (sf_hot) over VDD/2 in
+the whole run at a9c9db9, against 0.05 VDD (``iout_dc``). Three attempts, each run with
+``main`` at tt, ss_cold and sf_hot with the mismatch samples left out (``signoff sim
+signoff/tripler_diff.toml main --samples 0``, development runs, not kept):
+
+1. The outer PMOS narrower, 135 um against 150: 0.044, 0.070 and 0.110 VDD; H3 and the
+   suppression within 0.4 dB of the kept design.
+2. The outer PMOS at 120 um: 0.024, 0.055 and 0.088 VDD, but H2 fell to 13.8 dB at tt and
+   13.0 dB at ss_cold (18.1 and 15.9 dB kept).
+3. IOUT's divider at 1 kohm a side (500 ohm to VDD/2) against 2 kohm: 0.050, 0.057 and
+   0.077 VDD, with 0.3 dB less H3 and 0.7 to 2.6 dB less suppression (tt, sf_hot).
+
+Cause: at sf_hot, with the NMOS slow and the PMOS fast, the P side's inner devices hold their
+current later into the cut than the N side's, a shift that neither width nor the divider's
+value removes at every corner at once. A loop that holds IOUT's DC level (sensing it through a
+low-pass and trimming the outer PMOS's replica) is the next step; none kept.
+
+An unbalanced LO at the fast corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pins +10 degrees and +1 dB apart the fundamental stays only 6.4 dB (fs_hot) and 8.5
+dB (ff_cold) under H3, against 10 dB (``fund_sup_imbalance_plus``): at those corners the
+combiner's own cut is shallow (-6.5 and -5.5 dB balanced), and the common mode's fundamental
+adds to what it leaves. Three attempts, each run with ``imbalance_plus`` at fs_hot and ff_cold
+(development runs, not kept): the outer PMOS at 135 um, 6.5 and 8.7 dB; IOUT's divider at 1
+kohm a side, 6.1 and 8.2 dB; both outer gates' bias a tenth weaker (a 45 kohm leg from each
+outer gate to its rail against the 5 kohm feed, the pair nearer class B), 6.0 and 8.2 dB.
+Cause: the common mode is not what fails here; the balanced cut at the fast corners is, and
+its attempts stand above (The fundamental 20 dB below H3).
