@@ -491,15 +491,15 @@ the whole run at a9c9db9, against 0.05 VDD (``iout_dc``). Three attempts, each r
 signoff/tripler_diff.toml main --samples 0``, development runs, not kept):
 
 1. The outer PMOS narrower, 135 um against 150: 0.044, 0.070 and 0.110 VDD; H3 and the
-   suppression within 0.4 dB of the kept design.
+   suppression within 0.5 dB of the kept design.
 2. The outer PMOS at 120 um: 0.024, 0.055 and 0.088 VDD, but H2 fell to 13.8 dB at tt and
    13.0 dB at ss_cold (18.1 and 15.9 dB kept).
 3. IOUT's divider at 1 kohm a side (500 ohm to VDD/2) against 2 kohm: 0.050, 0.057 and
-   0.077 VDD, with 0.3 dB less H3 and 0.7 to 2.6 dB less suppression (tt, sf_hot).
+   0.077 VDD, with 0.3 to 0.7 dB less H3 and 0.7 to 2.6 dB less suppression.
 
-Cause: at sf_hot, with the NMOS slow and the PMOS fast, the P side's inner devices hold their
-current later into the cut than the N side's, a shift that neither width nor the divider's
-value removes at every corner at once. A loop that holds IOUT's DC level (sensing it through a
+Cause: the shift follows the corner's P/N skew, largest at sf_hot (NMOS slow, PMOS fast) and
+least at fs_hot (0.007 VDD), so no single width or divider value removes it at every corner
+at once. A loop that holds IOUT's DC level (sensing it through a
 low-pass and trimming the outer PMOS's replica) is the next step; none kept.
 
 An unbalanced LO at the fast corners
