@@ -30,8 +30,9 @@ outer NMOS 0.12 V, just inside triode at rest by 0.05 V; the outer pair is a tra
 over most of the swing, where V1 lifts its gate, and nd falls to the rail at V1's peak, where
 the cut is. The supply is not what stops the mode: the stack works at 1.08 V.
 ``signoff sim signoff/tripler_diff.toml core_diff_nodes --corner tt,ss_cold,ff_cold``
-(code 8, 2.2 GHz, +3 dBm a pin) gives nd from 0.00 to 0.59 V and pd from 0.59 to 1.08 V at
-ss_cold, nd from 0.00 to 0.66 V and pd from 0.72 to 1.31 V at ff_cold.
+(code 8, 2.2 GHz, +3 dBm a pin, schematic, the design as committed) gives nd from 0.00 to
+0.60 V and pd from 0.59 to 1.08 V at ss_cold, nd from 0.00 to 0.67 V and pd from 0.72 to 1.31 V
+at ff_cold.
 
 The cut and its width
 ---------------------
@@ -49,19 +50,20 @@ the outer device's, rising. The same holds for the PMOS pair at V1's trough. The
 therefore follows the inner gates' bias above threshold against V1N's swing, and its depth
 the inner pair's strength against the outer's.
 
-From the replicas and the swing at the gate (``core_diff_nodes``: the inner NMOS gate at
-0.775, 0.784 and 0.785 V with 0.39, 0.42 and 0.37 V of swing at tt, ss_cold and ff_cold):
+From the replicas and the swing at the gate (the same ``core_diff_nodes`` run: the inner NMOS
+gate at 0.770, 0.779 and 0.779 V with 0.41, 0.43 and 0.38 V of swing at tt, ss_cold and
+ff_cold):
 
 =========  ============  ======  ================  =================
 corner     VBIN - Vt     a       (VBIN - Vt) / a   w at turn-off
 =========  ============  ======  ================  =================
-tt         0.376 V       0.39 V  0.96              15 degrees
-ss_cold    0.283 V       0.42 V  0.68              47 degrees
-ff_cold    0.413 V       0.37 V  1.12              none
+tt         0.371 V       0.41 V  0.91              24 degrees
+ss_cold    0.278 V       0.43 V  0.64              50 degrees
+ff_cold    0.407 V       0.38 V  1.06              none
 =========  ============  ======  ================  =================
 
 Vt from the Device tables at Vds = VDD/2. The replica holds a fixed density above threshold,
-which leaves VBIN - Vt from 0.28 V (ss_cold) to 0.47 V (fs_hot): at the fast corners the
+which leaves VBIN - Vt from 0.28 V (ss_cold) to 0.46 V (fs_hot): at the fast corners the
 inner gate never reaches its threshold and the cut rests on the softer meeting of the two
 currents alone.
 
@@ -86,7 +88,7 @@ The trim: width or bias
 The specification makes the inner pair's width ratio the trim. Near the cut the inner
 device's current goes as W (VG - Vt)^2, so the code moves the point where it meets the outer
 current by (VG - Vt) (1 - sqrt(W1/W2)): at about 0.2 V of drive and a range of 55 to 115 um
-(a ratio of 2.1), about 60 mV of equivalent gate bias. Against the replicas' 0.28 to 0.47 V
+(a ratio of 2.1), about 60 mV of equivalent gate bias. Against the replicas' 0.28 to 0.46 V
 of VBIN - Vt over the corners, that straddles the optimum where the replica lands within
 about 30 mV of it (tt, ss_cold, sf_hot) and not at ff_cold and fs_hot, which need the inner
 gates about 0.1 V weaker.
@@ -101,11 +103,12 @@ and the fast corners' optimum stays outside its reach; their rows stand on the p
 with the attempts of the failure notes (Differential combiner).
 
 Each bit's fingers take the coupled inner gate through a transmission gate, and a cleared
-bit's gates wait at an off level, a quarter of VDD from the rail (NOFF, POFF: 0.30 V at tt,
-under every corner's threshold with the source at the rail), so no gate in V2's path adds a
+bit's gates wait at an off level, a quarter of VDD from the rail (NOFF, POFF: 0.27 to 0.33 V
+against Vt 0.32 to 0.50 V; at fs_hot, 0.33 V against 0.32 V, a cleared bit 3 passes about the
+25 uA that defines its threshold, against the pair's milliamperes), so no gate in V2's path adds a
 delay and no bias line moves on a code step (H7). A bit that joins still brings its gates'
 charge to the coupled node: from the rails it was 36 mV on the inner NMOS gate at the step 7
-to 8, where bit 3 joins (``code_step``, tt), and the 5 kohm feed left 21 mV after the 5 ns
+to 8, where bit 3 joins (``code_step``, tt, development runs), and the 5 kohm feed left 21 mV after the 5 ns
 hold, enough for the procedure's settle check to refuse the capture. From the off levels the
 charge is 40% less, and feeds of 1.5 kohm and 780 ohm return the nodes in 2.4 and 3.1 ns;
 ``code_step`` prints what is left 5 ns after the steps 7 to 8 and 15 to 0 (the row

@@ -75,7 +75,8 @@ XOFP3 GP3 T3 POFF VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; holds a cleared bit
 
 * OFF LEVELS
 * A cleared bit's NMOS gates wait at a quarter of VDD and its PMOS gates a quarter below VDD:
-* below threshold with their sources at the rail (0.30 V against Vt 0.32 to 0.50 V), and
+* at or below threshold with their sources at the rail (0.27 to 0.33 V against Vt 0.32 to
+* 0.50 V; at fs_hot bit 3 then passes about its threshold's 25 uA), and
 * 0.45 V from the inner nodes' bias rather than 0.78 V, so a bit that joins brings 40% less
 * charge to the node (H7)
 XROF1 VDD POFF VSS rppd w=0.5u l=19.0u b=0                 ; 10 kohm
