@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import TOPS, bench_main, run_code
+from tripler.capture import add_top_argument, bench_main, run_code
 from tripler.measure import phasors
 
 F0 = 2.2e9
@@ -28,7 +28,7 @@ NODES = ("xdut.xcore.gni", "xdut.xcore.gpi")
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    add_top_argument(parser)
     parser.add_argument("--nodes", nargs="+", default=NODES, help=f"nodes to judge (default {' '.join(NODES)})")
     args = parser.parse_args()
     names = [node.split(".")[-1].lower() for node in args.nodes]

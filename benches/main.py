@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from tripler.capture import COMBINER, TOPS, bench_main, pins, run_code, run_ngspice, write_deck
+from tripler.capture import COMBINER, add_top_argument, bench_main, pins, run_code, run_ngspice, write_deck
 from tripler.harmonics import extract, read_wrdata
 from tripler.measure import combiner_cut_db, phasors, return_loss_db, skew_deg
 from tripler.trim import trim_on_ngspice
@@ -120,7 +120,7 @@ def print_losses(name, losses, suffix):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    add_top_argument(parser)
     parser.add_argument("--phase", type=float, default=0.0,
                         help="the N pin's phase less the P pin's, beyond 180 degrees, degrees")
     parser.add_argument("--gain", type=float, default=0.0, help="the P pin's amplitude over the N pin's, dB")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, TOPS, bench_main, pins, run_ngspice, top_saves, write_deck
+from tripler.capture import CAPTURE, add_top_argument, bench_main, pins, run_ngspice, top_saves, write_deck
 from tripler.harmonics import read_wrdata
 from tripler.measure import phasors, sideband_dbc
 from tripler.trim import trim_on_ngspice
@@ -35,7 +35,7 @@ def modulated(amplitude, phase_deg):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    add_top_argument(parser)
     top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
     code = trim_on_ngspice(workdir=folder, top=top).code

@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tripler import harmonics
-from tripler.capture import CAPTURE, TOPS, bench_main, run_ngspice, write_deck
+from tripler.capture import CAPTURE, add_top_argument, bench_main, run_ngspice, write_deck
 
 F0 = 2.2e9
 CODE = 8
@@ -23,7 +23,7 @@ STOP = 35.05e-9             # the window's end, 35 ns, and 50 ps
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    add_top_argument(parser)
     top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "spectrum.sp"

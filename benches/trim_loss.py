@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import TOPS, bench_main, ngspice_capture
+from tripler.capture import add_top_argument, bench_main, ngspice_capture
 from tripler.harmonics import extract
 from tripler.measure import combiner_cut_db
 from tripler.trim import CODES, schedule, trim_on_ngspice
@@ -26,7 +26,7 @@ PERIODS = 16
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+    add_top_argument(parser)
     top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
     picked = trim_on_ngspice(F0, workdir=folder, top=top).code

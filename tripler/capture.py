@@ -48,6 +48,11 @@ TOPS = {"tripler": (Pin("Vin", "src", "RFIN", "", 0.0, 0.0),),
                          Pin("VinN", "srcn", "RFINN", "n", 180.0, 0.5))}
 
 
+def add_top_argument(parser):
+    """A bench's --top option: the top it runs, by name, the single-ended one by default."""
+    parser.add_argument("--top", default="tripler", choices=sorted(TOPS), help="the top, by name")
+
+
 def pins(top="tripler"):
     """The LO pins of a top, by its name."""
     if top not in TOPS:
