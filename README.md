@@ -392,6 +392,11 @@ Run the tripler at the typical corner, code 8, 2.2 GHz, and print its output spe
 
     make tripler
 
+and the differential-input mode the same way (its spectrum at tt, code 8, 2.2 GHz, every block
+from its schematic):
+
+    make tripler-diff
+
 Run the tests and the whole sign-off of every configuration, the tripler's on every core and
 each drawn block's one after another beside it (the command CI runs); each configuration's
 log and time land in build/logs:
