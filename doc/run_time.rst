@@ -34,6 +34,26 @@ tripler_buffer            1 min 23 s    1.4
 tripler_decap             1 min 32 s    1.5
 ========================  ============  =============  ==========================================
 
+A second clean-clone run, at commit 25fd472 on 2026-12-24 (changes since a9c9db9: documents,
+the pending list's reasons, one shared --top option for the benches, and a comment in the
+core's netlist), took 22 min 32 s and 163.4 CPU-minutes (161.7 user, 1.7 system), nothing else
+running, with the same verdicts and the same results tables in both configurations; the
+differential mode's configuration took 62.5 CPU-minutes against its 50.
+
+========================  ============  =============  ==========================================
+configuration, 25fd472    wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   21 min 45 s   89.8           spec 1045 s, its two faults 260 s
+tripler_diff              22 min 13 s   62.5           spec 1333 s, on four cores
+tripler_input             1 min 31 s    1.5
+tripler_bias              1 min 31 s    1.6
+tripler_core              1 min 45 s    1.7
+tripler_core_passives     1 min 23 s    1.4
+tripler_hpf               1 min 27 s    1.5
+tripler_buffer            1 min 26 s    1.4
+tripler_decap             1 min 25 s    1.4
+========================  ============  =============  ==========================================
+
 The procedure on a tester and the model over its grid
 -----------------------------------------------------
 
