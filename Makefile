@@ -13,7 +13,7 @@ WITH_MOS := tripler_bias tripler_core tripler_buffer tripler_decap
 GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(WITH_MOS:%=build/extracted/%_merged.spice)
 
-.PHONY: deps tripler tripler-diff test pytest layout extract model signoff tables blocks readme layout-cost layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
+.PHONY: deps tripler tripler-diff test pytest layout extract model signoff tables blocks readme pre-layout-0 layout-cost layout-png crossings trim-record mismatch-record bit-delay sweeps datasheet clean
 
 # the packages the project imports, from requirements.txt
 deps:
@@ -55,10 +55,10 @@ $(OSDI): veriloga/tripler.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The tripler's configuration takes every core; beside it the differential mode's runs on four,
-# and the drawn blocks' configurations one after another on two, so they fill the cores that
-# the long benches leave idle. Each one's log and time are printed after all have ended, and
-# any that failed fails the target.
+# At most eight simulations at once, one a core: the tripler's configuration on five and then
+# the drawn blocks' configurations one after another on the same five, beside the differential
+# mode's on three. Each one's log and time are printed after all have ended, and any that
+# failed fails the target.
 BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 signoff: extract model
 	@echo "pending:"; sed 's/^/  /' signoff/pending
@@ -66,10 +66,10 @@ signoff: extract model
 	run() { name=$$(basename $$1 .toml); \
 	    /usr/bin/time -f "$$name: %e s wall, %U s user, %S s system" -o build/logs/$$name.time \
 	        signoff run $${@:2} $$1 > build/logs/$$name.log 2>&1; }; \
-	run $(CONFIG) & tripler=$$!; \
-	run $(DIFF) -j 4 & diff=$$!; \
-	( status=0; for config in $(BLOCK_CONFIGS); do run $$config -j 2 || status=1; done; exit $$status ) & blocks=$$!; \
-	status=0; wait $$tripler || status=1; wait $$diff || status=1; wait $$blocks || status=1; \
+	( status=0; run $(CONFIG) -j 5 || status=1; \
+	  for config in $(BLOCK_CONFIGS); do run $$config -j 5 || status=1; done; exit $$status ) & tripler=$$!; \
+	run $(DIFF) -j 3 & diff=$$!; \
+	status=0; wait $$tripler || status=1; wait $$diff || status=1; \
 	for config in $(BLOCK_CONFIGS) $(DIFF) $(CONFIG); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "time per configuration:"; for config in $(BLOCK_CONFIGS) $(DIFF) $(CONFIG); do cat build/logs/$$(basename $$config .toml).time; done; \
 	exit $$status
@@ -88,10 +88,21 @@ blocks: extract
 	    signoff sim $(CONFIG) $$bench $$schematic || exit 1; \
 	done
 
-# README results table, from the last whole run
+# README results table, from the last whole run, with the other bound beside it
 DIFF_RUN := build/signoff/tripler_diff
+PRE0_RUN := build/signoff/tripler.pre_layout_0
 readme:
-	$(PYTHON) doc/results_table.py $(RUN) README.md $(DIFF_RUN)
+	$(PYTHON) doc/results_table.py $(RUN) README.md --other-bound $(PRE0_RUN) --diff $(DIFF_RUN)
+
+# outside CI: the other bound, every row with the merged devices at the kit's pre_layout=0,
+# as Magic writes them, which leaves out the overlap and fringe that an extractor would supply
+PRE0 := build/extracted/pre_layout_0
+pre-layout-0: extract model
+	mkdir -p $(PRE0)
+	for cell in $(WITH_MOS); do \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice $(PRE0)/$${cell}_merged.spice --pre-layout 0 || exit 1; \
+	done
+	signoff run $(CONFIG) --only spec -D merged=$(PRE0) --out $(PRE0_RUN)
 
 # outside CI: every row on the schematic, beside the last whole run with every block extracted
 SCHEMATIC_RUN := build/signoff/tripler.schematic

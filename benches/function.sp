@@ -31,9 +31,10 @@ VT3 T3 0 {vdd}
 
 Xdut RFIN RFOUT T0 T1 T2 T3 VDD 0 tripler
 
+* 20 periods to settle within 0.04 dB, then the 16 that the post reads from 9.09 ns
 .save v(RFOUT)
 .control
-tran 1p 35.05n 0 2p
+tran 1p 16.41n 0 3p
 wrdata function.txt v(RFOUT)
 .endc
 .end

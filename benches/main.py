@@ -1,10 +1,10 @@
-"""Main bench: trim, then long captures at 1.9, 2.2 and 2.4 GHz at the picked code, and S11.
+"""Main bench: trim, then captures at 1.9, 2.2 and 2.4 GHz at the picked code, and S11.
 
 Both return losses are also given at codes 0 and 15, the ends of V1's load, and the band's
 least fundamental suppression at code 8, before trim. --top tripler_diff drives the
 differential top, whose return losses are given for each pin and as the least of the two;
 --phase and --gain unbalance its LO. --spectrum-only stops after the long captures' spectrum
-figures; --no-ends leaves out the code ends and the untrimmed band.
+figures, as a mismatch sample does; --no-ends leaves out the code ends and the untrimmed band.
 """
 
 import argparse
@@ -22,8 +22,12 @@ from tripler.measure import combiner_cut_db, phasors, return_loss_db, skew_deg
 from tripler.trim import trim_on_ngspice
 
 FREQUENCIES = (1.9e9, 2.2e9, 2.4e9)
-SETTLE = 25e-9
-PERIODS = 16
+# Lead-in from the operating point and periods captured, per top. The single-ended top's
+# harmonics come within 0.04 dB of their level at 55 ns by 10 ns (tt at 2.4 GHz, ss_cold at
+# 1.9 GHz, every block extracted). The differential top's inner gates settle through their
+# feeds, and near its cut's null H1 still moved 0.21 dB between the halves of 8 periods after
+# 15 ns (sf_hot, pins +10 degrees and +1 dB apart), so it keeps 25 ns.
+CAPTURES = {"tripler": (10e-9, 8), "tripler_diff": (25e-9, 8)}
 TAIL = 20e-12
 END_CODES = (0, 15)
 END_PERIODS = 4
@@ -46,8 +50,9 @@ def nominal_header(folder):
 
 
 def long_capture(folder, code, f0, setting, saves, name="long"):
-    """Waveforms of the saves over 16 periods after 25 ns of settling."""
-    return run_code(folder / f"{name}_{f0 / 1e9:.1f}.sp", SETTLE + PERIODS / f0 + TAIL, code, f0, saves=saves,
+    """Waveforms of the saves over the top's captured periods after its lead-in."""
+    settle, periods = CAPTURES[setting["top"]]
+    return run_code(folder / f"{name}_{f0 / 1e9:.1f}.sp", settle + periods / f0 + TAIL, code, f0, saves=saves,
                     **setting)
 
 
@@ -58,7 +63,7 @@ def untrimmed_suppression(folder, code, fund, setting):
     least = []
     for f0 in FREQUENCIES:
         t, waves = long_capture(folder, UNTRIMMED, f0, setting, ("v(RFOUT)",), name="untrimmed")
-        least.append(extract(t, waves["v(RFOUT)"], f0, SETTLE, PERIODS).fund_sup_db)
+        least.append(extract(t, waves["v(RFOUT)"], f0, *CAPTURES[setting["top"]]).fund_sup_db)
     return min(least)
 
 
@@ -98,14 +103,15 @@ def small_signal_return_loss(folder, code, setting, name="s11", single=False):
 
 
 def driven_return_loss(folder, code, f0, setting):
-    """Return loss of each LO pin, {tag: dB}, at +3 dBm over a few periods after 25 ns of settling."""
+    """Return loss of each LO pin, {tag: dB}, at +3 dBm over a few periods after the top's lead-in."""
+    settle, _ = CAPTURES[setting["top"]]
     duration = END_PERIODS / f0
-    t, waves = run_code(folder / f"driven_c{code}.sp", SETTLE + duration + TAIL, code, f0,
+    t, waves = run_code(folder / f"driven_c{code}.sp", settle + duration + TAIL, code, f0,
                         saves=("v(src)", "v(RFIN)"), **setting)
     losses = {}
     for pin in pins(setting["top"]):
-        source = phasors(t, waves[f"v({pin.node})"], [f0], SETTLE, duration)[f0]
-        port = phasors(t, waves[f"v({pin.port})"], [f0], SETTLE, duration)[f0]
+        source = phasors(t, waves[f"v({pin.node})"], [f0], settle, duration)[f0]
+        port = phasors(t, waves[f"v({pin.port})"], [f0], settle, duration)[f0]
         losses[pin.tag] = return_loss_db(source, port)
     return losses
 
@@ -132,7 +138,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     setting = {"top": args.top, "imbalance": (args.phase, args.gain)}
-    full = not args.spectrum_only
+    settle, periods = CAPTURES[args.top]
+    # a mismatch sample's rows read the spectrum alone
+    full = not (args.spectrum_only or os.environ.get("SIGNOFF_SEED"))
     code = trim_on_ngspice(workdir=folder, header=nominal_header(folder), **setting).code
     print(f"code = {code}")
 
@@ -141,15 +149,15 @@ def main():
     for f0 in FREQUENCIES:
         t, waves = long_capture(folder, code, f0, setting, SAVES[args.top] + ((COMBINER,) if f0 == 2.2e9 else ()))
         tag = f"{f0 / 1e9:.1f}".replace(".", "g")
-        spectrum = extract(t, waves["v(RFOUT)"], f0, SETTLE, PERIODS)
+        spectrum = extract(t, waves["v(RFOUT)"], f0, settle, periods)
         for k in (1, 2, 3):
             print(f"h{k}_dbm_{tag} = {spectrum.dbm(k):.3f}")
         h3.append(spectrum.dbm(3))
         fund.append(spectrum.fund_sup_db)
         second.append(spectrum.h2_sup_db)
 
-        duration = PERIODS / f0
-        tones = lambda name, freqs: phasors(t, waves[name], freqs, SETTLE, duration)
+        duration = periods / f0
+        tones = lambda name, freqs: phasors(t, waves[name], freqs, settle, duration)
         for pin in pins(args.top):
             source, port = tones(f"v({pin.node})", [f0])[f0], tones(f"v({pin.port})", [f0])[f0]
             driven[pin.tag].append(return_loss_db(source, port))
@@ -169,7 +177,7 @@ def main():
                 combiner = tones(COMBINER, [f0, 3 * f0])
                 print(f"combiner_h1_ma = {abs(combiner[f0]) * 1e3:.4f}")
                 print(f"combiner_h3_ma = {abs(combiner[3 * f0]) * 1e3:.4f}")
-            print(f"combiner_cut_db = {combiner_cut_db(t, waves[COMBINER], f0, SETTLE, duration):.3f}")
+            print(f"combiner_cut_db = {combiner_cut_db(t, waves[COMBINER], f0, settle, duration):.3f}")
         if full and f0 == max(FREQUENCIES) and "v(xdut.xcore.v2b)" in waves:
             drive = tones("v(xdut.xcore.v2b)", [f0])[f0]
             gate = tones("v(xdut.gn)", [f0])[f0]
@@ -197,9 +205,7 @@ def main():
         print(f"rl_min_db = {small_signal_return_loss(folder, code, setting)['']:.3f}")
 
     # CODE ENDS AND THE UNTRIMMED BAND
-    # V1's load spread over the codes and the untrimmed figure belong to the corner; a
-    # mismatch sample skips them
-    if os.environ.get("SIGNOFF_SEED") or args.no_ends:
+    if args.no_ends:
         return
     print(f"fund_sup_code8_min_db = {untrimmed_suppression(folder, code, fund, setting):.3f}")
     for end in END_CODES:

@@ -24,7 +24,7 @@ from tripler.trim import schedule
 F0 = 2.2e9
 PIN_DBM = 3.0
 CODES = (0, 8, 15)
-PERIODS = 16
+PERIODS = 8
 
 
 def cpu_of_self():
@@ -52,7 +52,7 @@ def main():
     cpu_model = children_cpu_seconds() - start
 
     start = children_cpu_seconds()
-    windows, stop = schedule(F0, settle_first=20e-9, hold=8e-9, periods=PERIODS, codes=CODES)
+    windows, stop = schedule(F0, settle_first=15e-9, hold=5e-9, periods=PERIODS, codes=CODES)
     captures = ngspice_capture(windows, stop, F0, PIN_DBM, workdir=folder, first_code=8)
     cpu_transistors = children_cpu_seconds() - start
 

@@ -20,7 +20,7 @@ from tripler.trim import trim_on_ngspice
 CARRIER = 2.2e9
 MODULATION = 20e6
 INDEX = 0.03                # rad
-SETTLE = 25e-9
+SETTLE = 15e-9             # lead-in, many times the 1.1 ns of IOUT and BIN
 WINDOW = 1 / MODULATION     # 50 ns: whole periods of the carrier, its third harmonic and the tone
 
 
@@ -43,7 +43,8 @@ def main():
 
     deck = folder / "pm.sp"
     saves = top_saves(("v(RFIN)", "v(RFOUT)"), top)
-    write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=modulated, top=top)
+    # the growth compares sidebands with their own carriers, which a coarser step damps alike
+    write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=modulated, top=top, max_step=4e-12)
     run_ngspice(deck, folder / "pm.log", outputs=[CAPTURE])
     waves = {}
     for index, name in enumerate(saves):

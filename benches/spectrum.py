@@ -1,6 +1,6 @@
 """Function bench of a top by name: its output spectrum at code 8, 2.2 GHz, +3 dBm a pin.
 
-One run as benches/function.sp: 16 periods after 27.7 ns of settling, their figures printed by
+One run as benches/function.sp: 16 periods after 9.1 ns of settling, their figures printed by
 the extractor's own command line, as function.sp's post-processing prints them.
 """
 
@@ -16,9 +16,9 @@ from tripler.capture import CAPTURE, add_top_argument, bench_main, run_ngspice, 
 
 F0 = 2.2e9
 CODE = 8
-START = 2.7727273e-8        # 61 input periods
+START = 9.0909091e-9        # 20 input periods
 PERIODS = 16
-STOP = 35.05e-9             # the window's end, 35 ns, and 50 ps
+STOP = 16.41e-9             # the window's end, 16.4 ns, and 50 ps
 
 
 def main():

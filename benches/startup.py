@@ -1,6 +1,6 @@
 """Start-up bench of a top by name: the supply ramped from 0 in 20 ns with the LO on, code 8.
 
-One run as benches/startup.sp, 150 ns with T3 ramped with the supply, and settle_ns as
+One run as benches/startup.sp, 100 ns with T3 ramped with the supply, and settle_ns as
 startup_post.py computes it for that deck.
 """
 
@@ -17,7 +17,7 @@ from tripler.capture import CAPTURE, add_top_argument, bench_main, run_ngspice, 
 F0 = 2.2e9
 CODE = 8
 RAMP = 20e-9
-STOP = 150e-9
+STOP = 100e-9
 
 
 def main():
@@ -26,7 +26,8 @@ def main():
     top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "startup.sp"
-    write_deck(deck, STOP, CODE, F0, saves=("v(RFOUT)", "v(VDD)"), top=top, ramp=RAMP)
+    # the settling compares the tone with its own final level, which a coarser step damps alike
+    write_deck(deck, STOP, CODE, F0, saves=("v(RFOUT)", "v(VDD)"), top=top, ramp=RAMP, max_step=4e-12)
     run_ngspice(deck, folder / "startup.log", outputs=[CAPTURE])
     print(f"settle_ns = {settle_ns(folder / CAPTURE, float(os.environ['SIGNOFF_VDD'])):.2f}")
 

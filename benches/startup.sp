@@ -19,9 +19,11 @@ VT3 T3 0 PWL(0 0 20n {vdd})
 
 Xdut RFIN RFOUT T0 T1 T2 T3 VDD 0 tripler
 
+* 100 ns, twice the slowest corner's start-up; one settling in the last four windows fails the post.
+* The tone is compared with its own final level, which the 4 ps step damps alike
 .save v(RFOUT) v(VDD)
 .control
-tran 1p 150n 0 2p
+tran 1p 100n 0 4p
 wrdata startup.txt v(RFOUT) v(VDD)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 10 ns.
+"""Trim bench: the procedure's pick against the best of all 16 codes, each settled 5 ns.
 
 Beside each code's suppression at RFOUT it gives the combiner's own cut, from its current into
 the filter. --top takes another top by name.
@@ -14,14 +14,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tripler.capture import add_top_argument, bench_main, ngspice_capture
 from tripler.harmonics import extract
 from tripler.measure import combiner_cut_db
-from tripler.trim import CODES, schedule, trim_on_ngspice
+from tripler.trim import CODES, PROCEDURE_STEP, schedule, trim_on_ngspice
 
 F0 = 2.2e9
-# 10 ns is 8 time constants of the nodes that a code change disturbs; stepped with 10 ns, the
-# trim's 16 codes agreed with 25 ns of dwell within 0.032 dB at four corners and 0.027 dB at
-# tt (Trim held over temperature, Method), and the extractor's settling check judges each window
-DWELL = 10e-9
-PERIODS = 16
+# 5 ns is 4.5 time constants of the nodes that a code change disturbs, and the procedure's own
+# captures after 3 ns agreed with those after 5 ns within 0.05 dB at every code and corner;
+# the extractor's settling check judges each window
+DWELL = 5e-9
+# 4 periods keep the extractor's settling check on whole periods, twice the procedure's
+PERIODS = 4
 
 
 def main():
@@ -31,8 +32,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     picked = trim_on_ngspice(F0, workdir=folder, top=top).code
 
+    # the reference steps as the procedure's captures do, so that both compare the codes alike
     windows, stop = schedule(F0, settle_first=DWELL, hold=DWELL, periods=PERIODS)
-    captures = ngspice_capture(windows, stop, F0, workdir=folder, combiner=True, top=top)
+    captures = ngspice_capture(windows, stop, F0, workdir=folder, combiner=True, top=top, max_step=PROCEDURE_STEP)
     suppression, cut = {}, {}
     for code, _, start, _ in windows:
         t, v, current = captures[code]

@@ -38,15 +38,15 @@ Block diagram
                         |
    RFIN ---| C1 |------ V1 ---+--> NAND/NOR cell for the base and per trim bit (T0..T3) --> V2[k]
            21.6 pF      |     |
-                        R2    +--> 300 fF --> MP3 gate (from VBP)
-                        |     +--> 300 fF --> MN6 gate (from VBN)
+                        R2    +--> 500 fF --> MP3 gate (from VBP)
+                        |     +--> 500 fF --> MN6 gate (from VBN)
                        VSS
                                         VDD - MP3 - MP4[k] - IOUT - MN5[k] - MN6 - VSS
                                                   (V2[k])    |   (V2[k])
                                                              |
    IOUT ---| C2 2.17 pF |---+---| C3 1.26 pF |--- BIN ---> tripler_buffer ---| C4 6.9 pF |---> RFOUT
                             |                              MN7 self-biased through Rfb,
-                            L 1.15 nH, Q 8                 MP8 biased from VBPB
+                            L 1.10 nH, Q 8                 MP8 biased from VBPB
                             |
                            VSS
 
@@ -55,7 +55,7 @@ Block diagram
 
 The input block terminates RFIN and biases V1 at VDD/2. The core (tripler_core) holds the
 input drivers, which make the inverted copy V2 of V1, and the combiner: two inverters
-stacked in series, V1 on the outer pair through 300 fF, V2 on the inner pair. The inner pair
+stacked in series, V1 on the outer pair through 500 fF, V2 on the inner pair. The inner pair
 is narrower than the outer pair and commutates the current between the P and N branches,
 while the outer gates' swing cuts it back near each peak of V1. The filter (tripler_hpf)
 passes 3f to the self-biased inverter buffer (tripler_buffer), which drives RFOUT. The
@@ -201,8 +201,9 @@ Procedure
 ~~~~~~~~~
 
 The procedure (tripler/trim.py) needs the LO on at 2.2 GHz, +3 dBm. In one continuous run it
-holds code 8 for 25 ns, then steps codes 0 to 15, each held 5 ns and then captured at RFOUT
-for 4 input periods. The coherent extractor (tripler/harmonics.py) gives H1 and H3 of each
+holds code 8 for 15 ns, then steps codes 0 to 15, each held 3 ns and then captured at RFOUT
+for 2 input periods in simulation (the differential top holds 25 ns, then 5 ns a code, and
+captures 4 periods). The coherent extractor (tripler/harmonics.py) gives H1 and H3 of each
 capture, and the procedure picks the code with the greatest H3-H1. Scores within 0.05 dB tie,
 and a tie goes to the code nearer 8, then to the lower code. The picked code is then held on
 T0..T3.
@@ -222,8 +223,8 @@ The package holds no tester back end. The capture that a tester supplies:
   coherent is resampled as a simulator's is, and needs 100 samples a period (220 GS/s at
   2.2 GHz) and a sample at or past the window's end.
 - Times counted from the procedure's start, to 8 significant digits or more.
-- Periods per code: 4 in simulation, 64 on a part. Each code is held 5 ns before its
-  capture, and code 8 for 25 ns first, so 64 periods at 2.2 GHz take about 570 ns.
+- Periods per code: 2 in simulation, 64 on a part. Each code is held 3 ns before its
+  capture, and code 8 for 15 ns first, so 64 periods at 2.2 GHz take about 530 ns.
 - Noise. Tested with an 8-bit converter over +-0.4 V and 0.27 V of H3 at RFOUT: 5 mV rms
   of white noise at 17 dB of suppression and 1 mV rms at 27 dB, 64 periods a code. Each
   code's H3-H1 then scatters by 0.026 to 0.031 dB rms at 99 GS/s and 0.038 to 0.046 dB
@@ -244,7 +245,7 @@ The package holds no tester back end. The capture that a tester supplies:
 On a simulated part, ``python3 -m tripler.trim`` runs the procedure with ngspice as its
 capture, from the project's root::
 
-    python3 -m tripler.trim [--f0 2.2e9] [--pin-dbm 3.0] [--periods 4] [--workdir FOLDER]
+    python3 -m tripler.trim [--f0 2.2e9] [--pin-dbm 3.0] [--periods 2] [--workdir FOLDER]
 
 It takes the input frequency (Hz), the available power (dBm), the periods captured at
 each code, and a run folder, by default
@@ -393,7 +394,7 @@ Layout
 
 Every block is drawn from the kit's PCells, each by its own script in layout/ and each
 signed off on its own (DRC clean, LVS matched, the main function at the five corners with
-that block extracted), except the filter's 1.15 nH inductor, for which the kit has no
+that block extracted), except the filter's 1.10 nH inductor, which is still a lumped
 model. The drawn leaves take 60,800 um2; with the inductor's estimated 44,000 um2 the macro
 comes near 0.105 mm2 before the wiring between blocks. The blocks are not yet assembled
 into one macro, so RFIN and RFOUT have no place on its edge yet; the wires between blocks

@@ -8,7 +8,9 @@ was drawn, for margins, layout, extraction and CI time (F1 to F7). The drawn cor
 model were reviewed in turn, with the plan for the next steps (G1 to G13), and then the
 combiner work and the plan for the drawn blocks and the differential mode (H1 to H11; the
 rows here are those that the drawn blocks, the procedure, the model and the differential mode's first
-cut cover). Each finding
+cut cover). The drawn blocks and the differential mode's first cut were reviewed with the plan
+for the macro (J1 to J8, K1 to K7); the rows here are those that the devices' whole
+capacitance and the run time cover. Each finding
 below names its failing case as the reviewers worked it by hand, the fix made, and the run
 or test that covers it today. A
 figure names its run and says whether the core was extracted; R and C rows are as they stood
@@ -420,3 +422,47 @@ for the first cut, on the schematic.
        tie hands a neighbour nearer 8 the pick. A capture whose H1 moves 1 dB between its
        halves is still refused; the old refusal tests pass unchanged
        (tests/test_harmonics.py, tests/test_trim.py).
+   * - J1
+     - The merged netlists ran every MOS at the kit's ``pre_layout=0``, which shortens its
+       overlap and charge length for an extractor that supplies the gate's coupling; Magic
+       supplies none inside a device. The same decks at ``pre_layout=1`` gave a fundamental
+       of 9.34 dB at fs_hot, under the 10 dB row.
+     - serious
+     - layout/merge_fingers.py writes ``pre_layout=1`` on every merged device (Magic's
+       ``pre_layout=0`` is still required on its input), and every configuration judges
+       the blocks so. ``make pre-layout-0`` runs the tripler's rows at the other bound. The
+       outer couplings went from 300 to 500 fF, which brings back the outer gates' swing,
+       and the coil from 1.15 to 1.10 nH (failure notes, The devices' whole capacitance).
+     - The whole run at ``pre_layout=1``: every binding row met (README, Results, with the
+       other bound beside each row); tests/test_merge_fingers.py.
+   * - J7
+     - The run took 22 min 32 s and 163 CPU-minutes on one machine and 196 on another, up
+       to 14 simulations at once on 8 cores.
+     - moderate
+     - At most eight simulations at once (``make signoff``: the tripler's configuration and
+       then the blocks' on five cores, the differential mode's on three), each
+       configuration timed.
+     - The note Run time, per configuration, in every clean-clone run.
+   * - K2
+     - The filter alone cannot buy both margins back at ``pre_layout=1``: each dB of
+       fundamental at 2.4 GHz costs about 0.85 dB of H3 at 1.9 GHz.
+     - serious
+     - The binding rows first, from a lever off the filter's skirt (the outer couplings,
+       +1.4 dB at fs_hot) and 0.05 nH of coil. The margin targets of 13 dB of fundamental and
+       12 dB of return loss stay missed after three recorded attempts each
+       (``margin_fundamental``, ``margin_return_loss``); the buffer's current bought 0.08 dB
+       of H3, and the coil at 1.05 nH traded H3 under its own target.
+     - ``main`` at every corner and slow-hot; the pending list with the best figures.
+   * - K5
+     - The CI budget breaks: on this machine the same work takes more CPU than the review's
+       estimate, and every bench repeats captures longer than their settling needs.
+     - serious
+     - Bought back without fewer rows, corners or samples: the captures' maximum step 3 ps
+       (the harmonics read 0.05 to 0.08 dB low against 2 ps, on the safe side of every
+       row), the procedure's own capture at 4 ps with 2 periods a code, 15 ns of lead and a
+       3 ns hold in the single-ended top (the same picks within 0.05 dB), 10 ns of lead and
+       8 periods for the single-ended main captures, a 5 ns dwell for the trim bench's
+       reference, 100 ns of start-up, 20 periods of lead in the function deck, a mismatch
+       sample computing its spectrum alone, and the model's driver fit filtered in one pass
+       (83 s to 3 s of CPU a corner, the same cards).
+     - The note Run time, per configuration, in every clean-clone run.

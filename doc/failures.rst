@@ -284,6 +284,69 @@ schematic.
 tripler's configuration stopped every bench (a configuration with layouts needs one for each
 cell). Fix: the inductor's lumped model is given to every simulation as a model file.
 
+The devices' whole capacitance
+------------------------------
+
+**The fundamental under its row with the kit's whole device model.** With the merged
+netlists at ``pre_layout=1`` (every block extracted, 300 fF outer couplings, 1.15 nH) the
+``main`` bench gave a fundamental of 9.34 dB below H3 at fs_hot, 10.15 at ss_cold (code 14)
+and 10.57 to 10.81 dB at the other corners, against 14.87 dB or more at ``pre_layout=0``;
+return loss fell about 1 dB (11.08 dB at ff_cold) and the least H3 stayed near -8.7 dBm.
+Cause: the outer gates carry about 95 fF (P) and 45 fF (N) more, so the couplings' divider
+lost 18% and 11% of their swing, and the drivers' delay grew by about 10 ps, 8 to 9 degrees of
+skew at 2.4 GHz; the combiner's own cut at 2.4 GHz, tt, fell from -2.8 to -7.5 dB. The
+figures below are from development runs of ``main`` (procedure, three 16-period captures) and
+of its captures at code 8 alone, every block extracted, not kept.
+
+- Outer couplings 400, 450 and 500 fF at 1.15 nH, code 8: the fundamental at 2.4 GHz rose
+  from 9.44 to 10.32, 10.53 and 10.90 dB at fs_hot and from 10.88 to 11.70, 11.91 and 12.22 dB
+  at tt, the gates' swing back to 0.33 (N) and 0.29 V (P) at 500 fF, H3 a little higher.
+  Kept at 500 fF: each coupling sits in series with its gate, so V1 sees about 30 fF more and
+  the return loss falls 0.26 dB (10.82 dB at ff_cold).
+- The coil at 1.10 and 1.05 nH with 300 fF couplings, code 8: the fundamental at fs_hot, 2.4
+  GHz, rose to 10.21 and 11.10 dB; H3 at sf_hot, 1.9 GHz, fell from -8.52 to -9.19 and -9.92
+  dBm. Kept at 1.10 nH with 500 fF: the whole ``main`` gives a fundamental of 11.78 (fs_hot)
+  to 13.58 dB (ff_cold), 12.20 dB at ss_cold, H3 -8.92 dBm at sf_hot and -8.16 dBm at slow-hot,
+  return loss 10.82 dB at ff_cold and sf_hot.
+
+Every binding row holds so. The margin targets are a fundamental of 13 dB, H3 of -9 dBm and
+return loss of 12 dB; the first and the last are missed. Three attempts at the fundamental,
+each on top of the 500 fF couplings:
+
+- The coil at 1.05 nH: 12.68 dB at fs_hot and 13.15 dB at ss_cold, but H3 at sf_hot -9.65 dBm,
+  under its own target. Not kept: it is the filter's skirt trade again, 0.73 dB of H3 for 0.90
+  dB of fundamental.
+- The buffer's current 18% higher (its replica's rppd 2.0 kohm in place of 2.4 kohm) with the
+  1.05 nH coil, to win back the H3: +0.08 dB at sf_hot (-9.57 dBm) and 12.62 dB at fs_hot,
+  with 0.46 mW more at sf_hot. Not kept: the buffer is at its gain's optimum (Output chain).
+- The couplings themselves (above) are the third: they restore the outer swing, but not the
+  skew that the drivers' added delay brings, which holds the cut at 2.4 GHz near -6 dB at
+  every corner. Lowering that delay needs larger drivers or shorter gate wiring in the drawn
+  core, whose layout script draws the present sizes only: drivers 1.3 times wider left two
+  V1 gates unconnected, and bits 1.5 times wider shorted IOUT to VDD (LVS, not kept).
+
+``margin_fundamental`` stays on the pending list with 11.78 dB, the best of the kept design.
+
+**The trim's centre at ss_cold.** With ``pre_layout=1`` the trim bench's best code at ss_cold
+is 15 (the suppression rises from 13.95 dB at code 0 to 15.27 at 7 and 15.49 at 15, 500 fF and
+1.10 nH) and at ff_cold 3 (17.85 dB, falling to 16.91 at 15), against the range 3 to 12 that
+``trim_centre`` asks. Cause: the slow drivers at ss_cold favour a wider inner pair and the fast
+ones at ff_cold a narrower one, so the two optima lie about 23 and 11 units of inner width
+apart, 2.1 times, where codes 3 to 12 span 11 to 20 units, 1.8 times. Three attempts, trim
+bench at ss_cold and ff_cold (development runs, every block extracted, not kept):
+
+- The 500 fF couplings with the 1.10 nH coil: best codes 15 and 3.
+- The 1.05 nH coil: best codes 15 and 3.
+- A base of 4 units with bits of 2, 4, 8 and 16 units (the drawn core's own cells, twice as
+  many fingers a bit), which spans 10 to 28 units over codes 3 to 12: best codes 7 and 3,
+  and the trim now moves the suppression by 5.4 dB at ss_cold and 2.0 dB at ff_cold. Not
+  kept: the drivers' gates on V1 grow from 23 to 34 units whatever the code, so the return
+  loss at the picked code fell to 9.97 dB (sf_hot, driven) and 10.05 dB (ff_cold), under the
+  specification's 10 dB, and the fundamental to 12.37 dB at sf_hot.
+
+``trim_centre`` stays on the pending list with best code 15 at ss_cold. The binding row on
+the trim, ``trim_loss``, holds at every corner.
+
 Run time
 --------
 
@@ -297,6 +360,27 @@ trim bench settles each code 10 ns instead of 25 ns, which the trim held over te
 shown to agree within 0.032 dB; the sideband bench keeps the procedure. The clean-clone run
 at e52021d took 17 min 15 s and 95.8 CPU-minutes, trim_loss reading 0.018 dB at worst
 against 0.019.
+
+**The whole run at 46 minutes and 290 CPU-minutes.** With the devices' whole capacitance and
+at most eight simulations at once, ``make signoff`` took 46 min 14 s and 290.4 CPU-minutes on
+this machine, against 24 minutes and 150. Cause: this machine runs the same decks about 1.6
+times slower than the one of the earlier records, every capture stepped 2 ps, the procedure
+ran three times a corner and once a mismatch sample at 25 ns of lead and 5 ns a code, and
+the model's driver fit spent 60 to 114 s of Python a corner in a sample-by-sample loop, twice
+a corner with its planted fault. Attempts, each a whole run:
+
+- The captures at 3 ps and the procedure at 4 ps, 15 ns of lead and a 3 ns hold in the
+  single-ended top, main's captures 8 periods after 15 ns: 31 min 10 s and 181.2 CPU-minutes.
+  At 15 ns of lead and 8 periods the differential top's imbalance bench refused a capture at
+  sf_hot (H1 moved 0.209 dB between its halves), so that top keeps 25 ns and 16 periods.
+- The fit's lag as one filter pass (83 s to 3 s a corner, the same cards), 2 periods a code
+  in the procedure, a 5 ns dwell for the trim bench's reference, 10 ns before main's
+  single-ended captures, 100 ns of start-up and 20 periods of lead in the function deck:
+  25 min 15 s and 159.3 CPU-minutes, the tripler's configuration 20 min 15 s and 74.5, the
+  differential mode's 25 min 14 s and 74.6 on three cores.
+- The trim bench's reference at 4 periods and 4 ps as the procedure's, the sideband and
+  start-up benches at 4 ps, the differential top's procedure at 2 periods and its captures at
+  8 periods: the clean-clone run in the note Run time.
 
 Model
 -----

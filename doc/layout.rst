@@ -27,7 +27,7 @@ tripler_input           16869      197         C1's four tiles in a 2 by 2 squar
                                                the core; R1 and R2 as a mirrored column with
                                                their V1 ends meeting
 tripler_core            2707       449         see Core below
-tripler_core_passives   1619       45          the two 300 fF couplings mirrored about the core's
+tripler_core_passives   1619       45          the two 500 fF couplings mirrored about the core's
                                                centre line, each 20 kohm feed along its plate,
                                                the IOUT divider as a mirrored pair meeting on the
                                                centre line, the four pin ties in rows
@@ -46,7 +46,7 @@ tripler_decap           12450      1445        32 tiles of 200 um (40 fingers of
 ======================  =========  ==========  ====================================================
 
 The top places two decoupling blocks, so the drawn leaves take 60,800 um2. The inductor
-(1.15 nH) is not drawn; a spiral of that value on the top metals is about 150 um across,
+(1.10 nH) is not drawn; a spiral of that value on the top metals is about 150 um across,
 about 44,000 um2 with its keep-out, which brings the macro near 0.105 mm2 before the wiring
 between blocks. The technique paper's tripler measures 250 by 320 um, 0.08 mm2 without its
 pads (section IV), in a 1.8 V process; here the decoupling against the supply feed (two
@@ -67,14 +67,26 @@ the resistor bodies' ties; the passive blocks from Magic's own netlist. C1's bot
 put 124 fF on RFIN (the schematic had estimated 160 fF) and V1 carries 21 fF inside the
 block.
 
-An extracted netlist sets the kit model's ``pre_layout=0``, which drops the model's estimate
-of the gate's outer fringe capacitance and shortens its overlap, on the understanding that
-extraction supplies them; Magic supplies little of it inside a device. The buffer's input
-capacitance reads 0.45 pF extracted against 0.56 pF on the schematic (``buffer_ac`` at tt)
-and 0.61 pF with ``pre_layout=1`` on the same extracted netlist, so the layout's own wiring
-adds about 50 fF. The filter was tuned against the schematic's figure; the whole run is
-judged on the extraction as signoff makes it. One decoupling block extracts to 78.6 pF
-against 80.5 pF on the schematic, and its in-band impedance rises from 0.78 to 0.80 ohm.
+Magic writes every extracted device with the kit model's ``pre_layout=0``. That setting
+shortens the model's overlap (lov 29.4 to 20.4 nm for the NMOS, 25.3 to 16.4 nm for the PMOS)
+and its charge length, and drops the outer fringe, on the understanding that the extractor
+supplies the gate's coupling to its contacts and diffusion. Magic extracts the wiring and
+nothing inside a device, so that coupling would be lost twice. The merged netlists therefore
+keep the kit's whole model, ``pre_layout=1``, on every merged device, and every configuration
+judges the extracted blocks so; each block's schematic stays its LVS reference.
+``make pre-layout-0`` runs the tripler's rows once more with the merged devices as Magic
+writes them, and the README gives that figure beside each row as the other bound.
+
+The setting moves the design more than the wiring does. The buffer's input capacitance reads
+0.45 pF at ``pre_layout=0``, 0.56 pF on the schematic and 0.61 pF at ``pre_layout=1`` on the
+same extracted netlist (``buffer_ac`` at tt), so the layout's own wiring adds about 50 fF. In
+the core the outer gates' capacitance grows by about 95 fF (P) and 45 fF (N), which took their
+swing at 2.4 GHz, tt, from 288 and 317 mV to 235 and 281 mV, and the drivers' delay grows by
+about 10 ps. The combiner's own cut at 2.4 GHz fell from -2.8 to -7.5 dB and the fundamental
+from 16.8 to 10.8 dB below H3 (code 8, tt, 2.4 GHz; development runs of the ``main`` bench's
+captures, not kept). The note on the failures (The devices' whole capacitance) gives the
+re-centring. One decoupling block extracts to 78.6 pF against 80.5 pF on the schematic, and
+its in-band impedance rises from 0.78 to 0.80 ohm.
 
 Core
 ----

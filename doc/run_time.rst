@@ -3,8 +3,53 @@ Run time
 
 The run time is measured in every whole run that ``.ci/run`` makes on a clean clone, with
 GNU time around it and around each configuration (``make signoff`` writes build/logs/NAME.time).
-The budget is 25 minutes and 170 CPU-minutes for the whole run on 8 cores, every
-configuration and every planted fault.
+The budget is 24 minutes and 150 CPU-minutes for the whole run on 8 cores, every
+configuration and every planted fault, with at most eight simulations at once, so that a
+machine a fifth slower stays within 30 minutes.
+
+The devices' whole capacitance
+------------------------------
+
+The clean-clone run of this work is recorded first; the runs that led to it follow.
+
+Before the work was bought back, two whole runs of ``make signoff`` in the work tree on this
+machine with the devices' whole capacitance and the re-centred chain, at most eight
+simulations at once, took 46 min 14 s and 290.4 CPU-minutes (every capture at 2 ps, the
+trim's procedure at 3 ps) and 31 min 10 s and 181.2 CPU-minutes (3 ps and the procedure at
+4 ps, with 15 ns and a 3 ns hold, 8-period captures in main). This machine runs the same
+decks slower than the one that made the records below: a block's configuration took 3.6
+CPU-minutes in the first of those runs against 1.4 to 1.8 there, and the differential mode's
+101.5 against 62.5, with cheaper procedures. Per configuration, in the second (development
+runs shared the machine for its first 12 minutes):
+
+========================  ============  =============  ==========================================
+configuration             wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   26 min 35 s   97.3           spec 1225 s, its two faults 368 s
+tripler_diff              26 min 31 s   73.2           spec, on three cores
+each drawn block          29 to 51 s    1.2 to 1.7     DRC, LVS, extraction, function at 5 corners
+========================  ============  =============  ==========================================
+
+The levers, each checked against the figures it moves (failure notes, Run time):
+
+- The captures' maximum step is 3 ps in place of 2 ps, 43% less time. At tt, 2.2 GHz, the
+  harmonics at RFOUT read +0.02 (H1), -0.06 (H3) and -0.15 dB (H5) against 2 ps, so the
+  third harmonic's leads over H1 and H2 read 0.05 to 0.08 dB low, on the safe side of
+  every row that holds them.
+- The procedure's own capture steps at most 4 ps, with 15 ns of lead, a 3 ns hold and 2
+  periods a code in the single-ended top; its scores at the five corners lie within 0.05
+  dB of 4 periods after 25 and 5 ns at 3 ps, about 0.1 dB lower at every code alike, and
+  it picks the same code at four corners (7 in place of 8 at sf_hot, 0.05 dB apart). The
+  trim bench judges every pick against its reference.
+- The single-ended main bench captures 8 periods after 10 ns (the harmonics within 0.04 dB
+  of their level at 55 ns by then, tt at 2.4 GHz and ss_cold at 1.9 GHz); the differential
+  top keeps 25 ns and 16 periods, since near its cut's null H1 moved 0.21 dB between the
+  halves of 8 periods after 15 ns. The sideband bench leads in 15 ns, the function deck 20
+  periods, and the start-up bench runs 100 ns, twice the slowest start-up.
+- The trim bench's reference dwells 5 ns a code in place of 10 ns and captures 8 periods.
+- A mismatch sample computes only the spectrum that its rows read.
+- The model's driver fit filters its lags in one pass (scipy's lfilter, the same
+  recursion), 83 s of CPU a corner down to 3 s, with the same cards.
 
 The differential-input mode
 ---------------------------

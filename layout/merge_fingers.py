@@ -78,8 +78,13 @@ def passive(words):
     return bool(PASSIVE.match(model))
 
 
-def merge(text):
-    """The netlist with fingers merged; also (fingers, devices, dummies dropped, capacitors)."""
+def merge(text, pre_layout=1):
+    """The netlist with fingers merged; also (fingers, devices, dummies dropped, capacitors).
+
+    Magic writes every device with the kit's pre_layout=0, which leaves the gate's overlap and
+    outer fringe to an extractor that supplies them; Magic extracts nothing inside a device, so
+    the merged devices keep the kit's whole model, pre_layout=1, unless told otherwise.
+    """
     lines, fingers, capacitors = [], [], 0
     for number, words in cards(text):
         card = " ".join(words)
@@ -132,7 +137,7 @@ def merge(text):
     for (_, length, gate, bulk, _), d in devices.items():
         body.append(f"{d['name']} {d['drain']} {gate} {d['source']} {bulk} {d['model']} w={show(d['w'], 'u')} "
                     f"l={show(length, 'u')} ng={d['ng']} ad={show(d['ad'], 'p')} pd={show(d['pd'], 'u')} "
-                    f"as={show(d['as'], 'p')} ps={show(d['ps'], 'u')} pre_layout=0")
+                    f"as={show(d['as'], 'p')} ps={show(d['ps'], 'u')} pre_layout={pre_layout}")
     at = lines.index(None)
     lines[at:at + 1] = body
     return "\n".join(lines) + "\n", (len(fingers), len(devices), dropped, capacitors)
@@ -143,13 +148,16 @@ def main():
     parser.add_argument("source", nargs="?", default="tripler_core",
                         help="Magic's netlist, or a cell's name for build/extracted/CELL.spice")
     parser.add_argument("merged", nargs="?", help="default: CELL_merged.spice beside it")
+    parser.add_argument("--pre-layout", type=int, choices=(0, 1), default=1,
+                        help="the kit model's pre_layout on the merged devices: 1, its whole capacitance "
+                             "(default), or 0, as Magic writes it")
     args = parser.parse_args()
     if not args.source.endswith(".spice"):
         args.source = str(EXTRACTED / f"{args.source}.spice")
     if args.merged is None:
         args.merged = args.source.removesuffix(".spice") + "_merged.spice"
     try:
-        text, (fingers, devices, dropped, capacitors) = merge(Path(args.source).read_text())
+        text, (fingers, devices, dropped, capacitors) = merge(Path(args.source).read_text(), args.pre_layout)
     except (MergeError, OSError) as error:
         sys.exit(f"merge_fingers: {args.source}: {error}")
     Path(args.merged).write_text(text)

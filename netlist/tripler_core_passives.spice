@@ -3,11 +3,13 @@
 * The core's own passives, left undrawn beside the drawn core.
 
 * OUTER GATE COUPLING
-* 300 fF couples V1 onto the outer gates so that their swing (0.25 V peak at tt)
-* is near their overdrive, which makes the cut at each peak. The gates get their
-* DC from the replica bias through 20 kohm (tau near 11 ns, far below 1.9 GHz).
-XCCN V1 GN cap_cmim w=14.2u l=14.2u            ; 300 fF, swing at GN near its overdrive
-XCCP V1 GP cap_cmim w=14.2u l=14.2u            ; 300 fF, same for GP
+* The coupling sets the outer gates' swing, which must reach their overdrive to cut each
+* peak. With the kit's whole device model the gates carry about 165 fF (N) and 260 fF (P),
+* which left 300 fF at 0.28 and 0.24 V of swing at tt; 500 fF brings back 0.33 and 0.29 V
+* for about 30 fF more on V1, since each coupling sits in series with its gate. The gates
+* get their DC from the replica bias through 20 kohm (tau near 15 ns, far below 1.9 GHz).
+XCCN V1 GN cap_cmim w=18.26u l=18.26u          ; 500 fF, swing at GN near its overdrive
+XCCP V1 GP cap_cmim w=18.26u l=18.26u          ; 500 fF, same for GP
 XRBN VBN GN VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
 XRBP VBP GP VSS rppd w=0.5u l=38.5u            ; 20 kohm DC feed
 

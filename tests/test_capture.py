@@ -53,13 +53,13 @@ def test_deck_includes_and_fixture(project):
                           f".include {project / 'netlist' / 'tripler.spice'}"]
     for line in ["Vdd vsup 0 {vdd}", "Lsup vsup vddl 1n", "Rsup vddl VDD 0.5", "Rsrc src RFIN 50",
                  "Rload RFOUT 0 50", "Xdut RFIN RFOUT T0 T1 T2 T3 VDD 0 tripler", ".save v(RFOUT)",
-                 "tran 1p 1e-07 0 2p", "wrdata capture.txt v(RFOUT)"]:
+                 "tran 1p 1e-07 0 3p", "wrdata capture.txt v(RFOUT)"]:
         assert line in lines
     source = next(line for line in lines if line.startswith("Vin src 0 SIN(0 "))
     assert source.split()[5:] == ["2200000000)", "AC", "1"]
     assert float(source.split()[4]) == pytest.approx(source_amplitude(3.0), rel=1e-5)
     assert source_amplitude(3.0) == pytest.approx(0.8935, abs=5e-4)
-    assert lines.index(".control") < lines.index("tran 1p 1e-07 0 2p") < lines.index(".endc")
+    assert lines.index(".control") < lines.index("tran 1p 1e-07 0 3p") < lines.index(".endc")
 
 
 def test_deck_pwl_spells_codes(project):

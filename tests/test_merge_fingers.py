@@ -80,3 +80,24 @@ def test_kit_passives_are_kept_as_they_are(tmp_path):
     assert "X6 A Z VSS rppd w=1u l=7.7u b=0" in text and "X7 Y Z cap_cmim l=14.2u w=14.2u" in text
     assert "Rfloat0 body_6 0 1e15" in text
     assert set(devices(merged)) >= {("A", "VSS"), ("A", "VDD"), ("Y", "VSS")}
+
+
+def test_merged_devices_keep_the_whole_device_model(merged):
+    # Magic writes pre_layout=0 on every finger and extracts nothing inside a device
+    assert {size["pre_layout"] for _, _, size in devices(merged).values()} == {"1"}
+
+
+def test_merged_devices_as_magic_wrote_them_on_request(tmp_path):
+    merged = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "fingers.spice"), str(merged), "--pre-layout", "0"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert {size["pre_layout"] for _, _, size in devices(merged).values()} == {"0"}
+
+
+def test_device_not_from_an_extraction_fails(tmp_path):
+    source = tmp_path / "schematic_like.spice"
+    source.write_text((CASES / "fingers.spice").read_text().replace("w=1u l=0.13u pre_layout=0", "w=1u l=0.13u pre_layout=1"))
+    result, path = merge(source, tmp_path)
+    assert result.returncode != 0
+    assert "pre_layout is not 0" in result.stderr and not path.exists()

@@ -21,6 +21,11 @@ COMBINER = "i(v.xdut.vcombiner)"
 # The supply fixture of every bench: {vdd} through 1 nH in series with 0.5 ohm
 SUPPLY = ("* SUPPLY", "Vdd vsup 0 {vdd}", "Lsup vsup vddl 1n", "Rsup vddl VDD 0.5")
 FAILURE = re.compile(r"error|doAnalyses|timestep too small", re.IGNORECASE)
+# The transient's largest step, 50 points a period of the third harmonic. Against 2 ps it reads
+# every harmonic a little low, most the highest (at tt, 2.2 GHz: H1 +0.02, H3 -0.06, H5 -0.15
+# dB), so the third harmonic's leads over H1 and H2 read 0.05 to 0.08 dB low, and it takes 43%
+# less time; the procedure picks the same code at every corner
+MAX_STEP = 3e-12
 
 
 class SimulationError(RuntimeError):
@@ -128,7 +133,7 @@ def trim_sources(code_schedule, ramp=None):
 
 def write_deck(path, stop, code_schedule, f0, pin_dbm=3.0, extra_lines=(), saves=("v(RFOUT)",),
                header=None, netlist=None, top_file=None, source=None, top="tripler", imbalance=(0.0, 0.0),
-               ramp=None):
+               ramp=None, max_step=MAX_STEP):
     """Deck of a top, by name, in its fixture.
 
     With a stop time the .control block runs the transient and writes the saves, named as
@@ -175,8 +180,8 @@ def write_deck(path, stop, code_schedule, f0, pin_dbm=3.0, extra_lines=(), saves
               *([f".save {' '.join(saves)}"] if saves else []),
               ".control"]
     if stop is not None:
-        # the fourth field is the 2 ps maximum step; the third, tstart, stays 0
-        lines += [f"tran 1p {stop:.12g} 0 2p", f"wrdata {CAPTURE} {' '.join(saves)}"]
+        # the fourth field is the maximum step; the third, tstart, stays 0
+        lines += [f"tran 1p {stop:.12g} 0 {max_step * 1e12:g}p", f"wrdata {CAPTURE} {' '.join(saves)}"]
     lines += [*extra_lines, ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -249,7 +254,7 @@ def children_cpu_seconds():
 
 
 def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, header=None, combiner=False,
-                    top="tripler", imbalance=(0.0, 0.0)):
+                    top="tripler", imbalance=(0.0, 0.0), max_step=MAX_STEP):
     """The trim procedure's capture of a top, by name: one run, {code: (t, v) of RFOUT over its window}.
 
     With combiner, each window also holds the combiner's own current: (t, v, i).
@@ -259,7 +264,8 @@ def ngspice_capture(windows, stop, f0, pin_dbm=3.0, workdir=None, first_code=8, 
     codes = [(0.0, first_code)] + [(t_switch, code) for code, t_switch, _, _ in windows]
     saves = ("v(RFOUT)", COMBINER) if combiner else ("v(RFOUT)",)
     write_deck(deck, stop, codes, f0, pin_dbm, saves=saves, header=header,
-               top_file=probed_top(folder, top) if combiner else None, top=top, imbalance=imbalance)
+               top_file=probed_top(folder, top) if combiner else None, top=top, imbalance=imbalance,
+               max_step=max_step)
     run_ngspice(deck, folder / "trim_capture.log", outputs=[CAPTURE])
     try:
         t, v = read_wrdata(folder / CAPTURE, 2 * len(saves), 1)

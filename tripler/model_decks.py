@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .capture import ROOT, SUPPLY, _environment, source_amplitude, trim_sources
+from .capture import MAX_STEP, ROOT, SUPPLY, _environment, source_amplitude, trim_sources
 
 EDGE = 20e-12               # amplitude and code steps
 
@@ -94,7 +94,7 @@ def characterisation_deck(path, codes, conditions, warmup=20e-9, dwell=3e-9, inj
              f"Binj 0 IOUT I = {tones}",
              f".save {' '.join(PROBES)}",
              ".control",
-             f"tran 1p {stop:.12g} 0 2p",
+             f"tran 1p {stop:.12g} 0 {MAX_STEP * 1e12:g}p",
              f"linearize {' '.join(PROBES)}",
              f"wrdata {CAPTURE} {' '.join(PROBES)}",
              ".endc",
@@ -168,6 +168,6 @@ def model_deck(path, cards, instances, stop, osdi):
                   f"Rload_{label} rfout_{label} 0 50"]
         saves.append(f"v(rfout_{label})")
     lines += [".option method=gear reltol=1e-4", f".save {' '.join(saves)}", ".control", f"pre_osdi {osdi}",
-              f"tran 1p {stop:.12g} 0 2p", f"wrdata model_capture.txt {' '.join(saves)}", ".endc", ".end"]
+              f"tran 1p {stop:.12g} 0 {MAX_STEP * 1e12:g}p", f"wrdata model_capture.txt {' '.join(saves)}", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
     return saves

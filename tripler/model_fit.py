@@ -13,6 +13,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.signal import lfilter
 
 
 class FitError(ValueError):
@@ -105,10 +106,8 @@ def lag(x, dt, tau):
         return x.copy()
     a = math.exp(-dt / tau)
     b = 1 - tau / dt * (1 - a)          # weight of the newer sample
-    y = np.empty_like(x)
-    y[0] = x[0]
-    for k in range(1, x.size):
-        y[k] = a * y[k - 1] + (1 - a - b) * x[k - 1] + b * x[k]
+    # y[k] = a y[k-1] + (1 - a - b) x[k-1] + b x[k], from y[0] = x[0]
+    y, _ = lfilter([b, 1 - a - b], [1.0, -a], x, zi=[(1 - b) * x[0]])
     return y
 
 

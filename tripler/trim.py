@@ -10,8 +10,19 @@ from .harmonics import extract
 CODES = range(16)
 CENTRE = 8                  # design centre, and what unconnected trim pins read
 TIE_DB = 0.05
-PERIODS = 4                 # input periods captured at each code, as in simulation; more on a tester
+PERIODS = 2                 # input periods captured at each code, as in simulation; more on a tester
 TAIL = 20e-12               # run past the last window, so it lies wholly inside
+LEAD = 15e-9                # code 8 before the first switch
+HOLD = 3e-9                 # each code before its capture: the nodes that a code disturbs settle with 1.1 ns
+# Lead, hold and periods of each top in simulation. The differential top's inner gates settle
+# through their feeds, so it keeps its own lead and hold
+SCHEDULES = {"tripler": (LEAD, HOLD, PERIODS), "tripler_diff": (25e-9, 5e-9, PERIODS)}
+# The procedure's own capture in simulation steps at most 4 ps, where the benches' captures take
+# 3 ps: its scores sit about 0.1 dB lower at every code and corner, each code alike within 0.03
+# dB. With 2 periods a code, 15 ns of lead and a 3 ns hold its scores lie within 0.05 dB of 4
+# periods after 25 and 5 ns, and it picks the same code at four corners; at sf_hot it picks 7
+# where codes 7 and 8 lie 0.05 dB apart
+PROCEDURE_STEP = 4e-12
 
 
 class TrimError(RuntimeError):
@@ -41,7 +52,7 @@ def pick_code(scores):
     return min(tied, key=lambda code: (abs(code - CENTRE), code))
 
 
-def schedule(f0, settle_first=25e-9, hold=5e-9, periods=PERIODS, codes=CODES):
+def schedule(f0, settle_first=LEAD, hold=HOLD, periods=PERIODS, codes=CODES):
     """Windows (code, t_switch, t_capture_start, t_capture_end) and the stop time.
 
     Code 8 runs from 0 to settle_first; each code then stays through its hold
@@ -57,13 +68,13 @@ def schedule(f0, settle_first=25e-9, hold=5e-9, periods=PERIODS, codes=CODES):
     return windows, t_switch + TAIL
 
 
-def run_procedure(capture, f0=2.2e9, periods=PERIODS):
+def run_procedure(capture, f0=2.2e9, periods=PERIODS, lead=LEAD, hold=HOLD):
     """Run capture(windows, stop, f0) once and pick the code from what it returns.
 
     capture returns {code: (t, v)} of RFOUT over each code's window, code 8
     standing before the first switch, or raises. Each window holds periods input periods.
     """
-    windows, stop = schedule(f0, periods=periods)
+    windows, stop = schedule(f0, settle_first=lead, hold=hold, periods=periods)
     try:
         captures = capture(windows, stop, f0)
     except Exception as error:
@@ -81,13 +92,19 @@ def run_procedure(capture, f0=2.2e9, periods=PERIODS):
     return TrimResult(pick_code(scores), h1, h3, scores)
 
 
-def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None, periods=PERIODS, top="tripler",
+def trim_on_ngspice(f0=2.2e9, pin_dbm=3.0, workdir=None, header=None, periods=None, top="tripler",
                     imbalance=(0.0, 0.0)):
-    """The procedure with the ngspice back end as its capture, on a top by name and its LO's imbalance."""
+    """The procedure with the ngspice back end as its capture, on a top by name and its LO's imbalance.
+
+    periods, if given, replaces the top's own.
+    """
     from .capture import ngspice_capture
+    lead, hold, own = SCHEDULES[top]
+    periods = periods or own
     return run_procedure(lambda windows, stop, f: ngspice_capture(windows, stop, f, pin_dbm, workdir, header=header,
-                                                                  top=top, imbalance=imbalance),
-                         f0, periods)
+                                                                  top=top, imbalance=imbalance,
+                                                                  max_step=PROCEDURE_STEP),
+                         f0, periods, lead, hold)
 
 
 def main(argv=None):

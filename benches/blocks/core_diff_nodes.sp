@@ -25,7 +25,7 @@ Xdut RFINP RFINN RFOUT T0 T1 T2 T3 VDD 0 tripler_diff
 
 .save v(xdut.v1) v(xdut.v1n) v(xdut.iout) v(xdut.xcore.pd) v(xdut.xcore.nd) v(xdut.xcore.gni) v(xdut.xcore.gpi) v(xdut.xcore.gno) v(xdut.xcore.gpo) v(VDD)
 .control
-tran 1p 30.4545n 0 2p
+tran 1p 30.4545n 0 3p
 * the last whole period, 30 ns onward
 meas tran pd_min min v(xdut.xcore.pd) from=30n to=30.4545n
 meas tran pd_max max v(xdut.xcore.pd) from=30n to=30.4545n

@@ -9,11 +9,11 @@ and III) and by a T high-pass filter. A 4-bit static trim sets the width of the 
 inner pair, and the Python procedure in `tripler/trim.py` picks its code, on ngspice or on a
 part from a tester's evenly sampled captures (the datasheet, Procedure, gives the capture it
 needs: 12.5 samples a period or more, coherent, 64 periods a code). Every device is an sg13_lv
-transistor or a kit passive, except the filter's inductor, which is a lumped model with Q = 8
-because the kit has none. Every other block is drawn from the kit's PCells by its own script
-in layout/, signed off on its own, and every row below is judged with every drawn block
-extracted; the top, which wires them, is a schematic with the wires between blocks
-estimated.
+transistor or a kit passive, except the filter's inductor, which is still a lumped model with
+Q = 8. Every other block is drawn from the kit's PCells by its own script in layout/, signed
+off on its own, and every row below is judged with every drawn block extracted and every
+transistor on the kit's whole device model (`pre_layout=1`); the top, which wires them, is a
+schematic with the wires between blocks estimated.
 
 ```
                   VDD        decap: two tripler_decap shares, 161 pF, 3 ohm damping
@@ -22,13 +22,13 @@ estimated.
                    |
 RFIN --C1 21.6p--- V1 ---+-- NAND/NOR cell: base (8 units) and per trim bit (T0..T3) --> V2[k]
                    |     |
-                   R2    +-- 300 fF --> MP3 (VBP) - MP4[k] - IOUT - MN5[k] - MN6 (VBN)
+                   R2    +-- 500 fF --> MP3 (VBP) - MP4[k] - IOUT - MN5[k] - MN6 (VBN)
                    |                                         |
                   VSS                                        +-- rppd divider to VDD/2
                                                              |
                            tripler_hpf    IOUT --C2--+--C3-- BIN --> tripler_buffer --> RFOUT (50 ohm)
                                                   MIDDLE             MN7 self-biased by Rfb,
-                    tripler_inductor (not drawn)  L 1.15 nH          MP8 biased from VBPB
+                    tripler_inductor (not drawn)  L 1.10 nH          MP8 biased from VBPB
                                                   (Q 8) to VSS
 
   drawn: tripler_input, tripler_bias, tripler_core, tripler_core_passives, tripler_hpf,
@@ -136,9 +136,9 @@ Each drawn block's layout script is layout/BLOCK.py and its configuration signof
 | tripler_input | netlist/tripler_input.spice | C1 21.6 pF cap_cmim, R1 and R2 rppd of 110 ohm (49.8 to 60.5 ohm termination over the corners, V1 near VDD/2) |
 | tripler_bias | netlist/tripler_bias.spice | rppd-fed diode replicas for VBN, VBP and VBPB, one stable state |
 | tripler_core | netlist/tripler_core.spice | drivers, trim fingers and the stacked inverter pair, 60 sg13_lv transistors |
-| tripler_core_passives | netlist/tripler_core_passives.spice | the core's passives: 300 fF outer couplings, 20 kohm bias feeds, IOUT's 2k/2k DC divider, the pin ties |
+| tripler_core_passives | netlist/tripler_core_passives.spice | the core's passives: 500 fF outer couplings, 20 kohm bias feeds, IOUT's 2k/2k DC divider, the pin ties |
 | tripler_hpf | netlist/tripler_hpf.spice | T high-pass capacitors: C2 2.17 pF and C3 1.26 pF, their bottom plates on MIDDLE |
-| tripler_inductor | netlist/tripler_inductor.spice | the shunt coil from MIDDLE to VSS, a lumped 1.15 nH with Q 8 at 6.6 GHz, 27 C; no layout |
+| tripler_inductor | netlist/tripler_inductor.spice | the shunt coil from MIDDLE to VSS, a lumped 1.10 nH with Q 8 at 6.6 GHz, 27 C; no layout |
 | tripler_buffer | netlist/tripler_buffer.spice | MN7 self-biased through Rfb from FEEDBACK, MP8 AC-coupled and biased from VBPB, C4 6.9 pF to RFOUT |
 | tripler_decap | netlist/tripler_decap.spice | 80 pF of sg13_lv MOS, 30 pF of it behind 6 ohm; two instances |
 | tripler | netlist/tripler.spice | the top, included by the testbenches; joins the buffer's FEEDBACK to BIN, and holds the wires between blocks (tripler_wires, each with its length) |
@@ -430,7 +430,7 @@ sweeps' records.
   pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP models through OSDI).
 - OpenVAF, which compiles the Verilog-A model; `.ci/run` stops if it is missing.
-- Python 3.11 with numpy, matplotlib and pytest, and gdstk and KLayout's Python module
+- Python 3.11 with numpy, scipy (the model's fit), matplotlib and pytest, and gdstk and KLayout's Python module
   (klayout) to draw the blocks, and GNU time, which `.ci/run` installs if it is missing. `signoff` runs the kit's DRC, LVS and extraction itself.
 
 ## What does not apply
