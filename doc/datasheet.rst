@@ -59,9 +59,9 @@ stacked in series, V1 on the outer pair through 500 fF, V2 on the inner pair. Th
 is narrower than the outer pair and commutates the current between the P and N branches,
 while the outer gates' swing cuts it back near each peak of V1. The filter (tripler_hpf)
 passes 3f to the self-biased inverter buffer (tripler_buffer), which drives RFOUT. The
-combiner's own current still holds more fundamental than third harmonic (its cut is 1.5 to
-3.3 dB below 0 dB), so the filter does most of the fundamental's suppression (see
-Departures).
+combiner's own current still holds more fundamental than third harmonic (its cut is 2.6 to
+4.1 dB below 0 dB at the picked code), so the filter does most of the fundamental's
+suppression (see Departures).
 
 Ports
 -----
@@ -193,8 +193,9 @@ is 8 units wide at code 0, 16 at code 8 (the design centre) and 23 at code 15. A
 each bit have their own drivers from V1 in one cell, a NAND for the P fingers and a NOR for
 the N fingers. A cleared bit holds its fingers off with no switch in V2's path, and the
 base's enables are tied on. The inner pair clips the combiner's current, so the code moves
-the fundamental suppression at RFOUT by 0.5 to 1.2 dB over the 16 codes at each corner,
-with the third harmonic (trim bench, every block extracted). The filter, the buffer and the band
+the fundamental suppression at RFOUT by 0.5 to 1.5 dB over the 16 codes at each corner,
+with the third harmonic (trim bench, every block extracted with the devices' whole
+capacitance). The filter, the buffer and the band
 do not change with the code.
 
 Procedure
@@ -287,15 +288,15 @@ fs_hot   8            8            12          0.018           17.34            
 
 .. trim codes: end
 
-With the blocks extracted the sweep climbs from code 0 to a plateau from code 8 up, so the
-best code sits at or above the centre (8 to 12 over the corners in the whole run at commit
-1a4e0fe). In the trim record, made with only the core drawn, over the 10 mismatch samples at tt the best code is 8, 12,
-14 or 15, with code 8 at most 0.17 dB under the best. At the slow crossings ss_bcs_cold and
-ss_wcs_hot the best code is 15, the top of the range, and code 0 gives 7.75 dB at
-ss_bcs_cold, so there the pick matters (Trim record, Findings). The architecture places the
-best code within 3 to 12 at every corner and crossing; the locked corners now meet it with
-every block extracted (``trim_centre``), and the crossings and mismatch samples have not
-been rerun with the new blocks.
+With every block extracted and the devices' whole capacitance, the sweep peaks at code 7 at
+tt, sf_hot and fs_hot, at code 3 at ff_cold, and climbs to code 15 at ss_cold (15.33 dB
+there, 15.10 dB at code 7); the procedure picked 8, 8, 8, 3 and 14 (clean-clone run at
+commit 5a732d6). The architecture places the best code within 3 to 12 at every corner; ss_cold
+misses it (``trim_centre``, on the pending list), because its slow drivers want about twice
+the inner width that ff_cold's want, more than the code range spans without loading V1 past
+the return-loss row (Design failures, The devices' whole capacitance). The trim record, the
+crossings and the mismatch samples' best codes were made before this and have not been
+made again.
 
 Behavioural model
 -----------------
@@ -384,7 +385,7 @@ Three parts of the circuit differ from the specification's description (Circuit)
   third harmonic, and with the outer pair 1.4 times wider the return loss at 2.2 GHz was
   already down to 12.4 dB (failure notes, Combiner cut and trim).
 - **Cut.** The combiner does not raise its third harmonic over its fundamental: its own cut
-  is -1.4 dB (fs_hot) to +0.2 dB (tt) at the picked code with every block extracted
+  is -4.1 dB (fs_hot) to -2.6 dB (sf_hot) at the picked code with every block extracted
   (``combiner_cut``, out of reach in this mode), and the filter
   gives the rest of the suppression. The skew between V2 and the outer gates holds it there,
   and the attempts that raised it cost the third harmonic that the output row needs.
@@ -395,7 +396,7 @@ Layout
 Every block is drawn from the kit's PCells, each by its own script in layout/ and each
 signed off on its own (DRC clean, LVS matched, the main function at the five corners with
 that block extracted), except the filter's 1.10 nH inductor, which is still a lumped
-model. The drawn leaves take 60,800 um2; with the inductor's estimated 44,000 um2 the macro
+model. The drawn leaves take 61,000 um2; with the inductor's estimated 44,000 um2 the macro
 comes near 0.105 mm2 before the wiring between blocks. The blocks are not yet assembled
 into one macro, so RFIN and RFOUT have no place on its edge yet; the wires between blocks
 are estimates in the top. The note Layout gives each block's area, wiring and floor plan.
@@ -444,21 +445,26 @@ the bottom edge. The rails of each net are joined on Metal3 at the right edge.
 Open items
 ----------
 
-The whole run at commit 1a4e0fe, every drawn block extracted, ended SIGNOFF PASS for each
-block's own configuration and SIGNOFF OPEN for the tripler's: every binding row of the
-specification is met, model_agreement among them, both stretch rows are met, and the four
-planted faults are caught. What stays open is on the pending list (signoff/pending):
+The clean-clone run at commit 5a732d6, every drawn block extracted and every merged transistor
+on the kit's whole device model, ended SIGNOFF PASS for each block's own configuration and
+SIGNOFF OPEN for the tripler's: every binding row of the specification is met,
+model_agreement among them, the stretch row before trim is met and the one after trim missed
+(12.9 dB at tt against 14), and the four planted faults are caught. What stays open is on the
+pending list (signoff/pending):
 
 - ``combiner_cut``, a row of the project's own, out of reach in the single-ended mode with
-  its three recorded attempts: the combiner's own H3-H1 is -1.4 dB (fs_hot) to +0.2 dB (tt)
-  against 0 dB at every corner. The skew between V2 and the outer gates holds it there
-  (Combiner cut; Design failures, Combiner cut and trim). The deep cut is the differential
-  mode's.
+  its three recorded attempts: the combiner's own H3-H1 is -4.1 dB (fs_hot) to -2.6 dB
+  (sf_hot) against 0 dB at every corner. The skew between V2 and the outer gates holds it
+  there (Combiner cut; Design failures, Combiner cut and trim). The deep cut is the
+  differential mode's.
+- ``trim_centre``, a row of the project's own: the best code is 15 at ss_cold against 3 to 12,
+  with three recorded attempts (Design failures, The devices' whole capacitance).
 - Parts not built: a trim that moves the combiner's cut through a peak (``combiner_trim``),
   the outer currents from one reference (``outer_reference``; IOUT's DC level stays within
   its 0.05 VDD target without it), gate wiring near 2 fF per unit (``gate_wiring``), the
   inductor's layout (``inductor_layout``) and the macro's assembly (``assembly``).
-- Budgets of the architecture, which are design targets rather than limits, stand missed:
-  the filter's impedance ratios (``hpf_ratio_budget``), 12 dB of return loss at code 15
-  (``margin_return_loss``, 11.5 dB at ff_cold) and the budgets stated at tt that the
-  crossings miss (``crossing_budgets``). Every locked row holds where they are missed.
+- Design targets of the architecture, which are not limits, stand missed: 13 dB of
+  fundamental (``margin_fundamental``, 11.6 dB at fs_hot) and 12 dB of return loss
+  (``margin_return_loss``, 10.7 dB at sf_hot), each after three attempts, the filter's
+  impedance ratios (``hpf_ratio_budget``) and the budgets stated at tt that the crossings
+  miss (``crossing_budgets``). Every locked row holds where they are missed.

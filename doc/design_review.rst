@@ -436,33 +436,39 @@ for the first cut, on the schematic.
      - The whole run at ``pre_layout=1``: every binding row met (README, Results, with the
        other bound beside each row); tests/test_merge_fingers.py.
    * - J7
-     - The run took 22 min 32 s and 163 CPU-minutes on one machine and 196 on another, up
-       to 14 simulations at once on 8 cores.
+     - The run took 22 min 32 s and 163 CPU-minutes on one machine and 27 min 8 s and 196 on
+       another, with up to 14 simulations at once on 8 cores.
      - moderate
-     - At most eight simulations at once (``make signoff``: the tripler's configuration and
-       then the blocks' on five cores, the differential mode's on three), each
-       configuration timed.
-     - The note Run time, per configuration, in every clean-clone run.
+     - At most eight simulations at once: ``make signoff`` runs the tripler's configuration
+       and then the blocks' on five cores, the differential mode's on three, each timed.
+     - The note Run time, per configuration: the clean-clone run at 5a732d6 took 22 min 12 s
+       and 142.9 CPU-minutes.
    * - K2
      - The filter alone cannot buy both margins back at ``pre_layout=1``: each dB of
        fundamental at 2.4 GHz costs about 0.85 dB of H3 at 1.9 GHz.
      - serious
-     - The binding rows first, from a lever off the filter's skirt (the outer couplings,
-       +1.4 dB at fs_hot) and 0.05 nH of coil. The margin targets of 13 dB of fundamental and
-       12 dB of return loss stay missed after three recorded attempts each
-       (``margin_fundamental``, ``margin_return_loss``); the buffer's current bought 0.08 dB
-       of H3, and the coil at 1.05 nH traded H3 under its own target.
+     - The binding rows first, from a lever off the filter's skirt (the outer couplings at
+       500 fF, +1.4 dB at fs_hot) and 0.05 nH less coil. The margin targets of 13 dB of
+       fundamental and 12 dB of return loss stay missed after three recorded attempts each
+       (``margin_fundamental`` at 11.6 dB, ``margin_return_loss`` at 10.7 dB); the buffer's
+       current bought 0.08 dB of H3, and the coil at 1.05 nH put H3 under its own target.
      - ``main`` at every corner and slow-hot; the pending list with the best figures.
    * - K5
-     - The CI budget breaks: on this machine the same work takes more CPU than the review's
-       estimate, and every bench repeats captures longer than their settling needs.
+     - The CI budget breaks: a longer differential hold and the macro's extraction come on
+       top of 163 CPU-minutes, and 25 minutes on one machine is 30 on another. On this
+       machine the same work took 290 CPU-minutes and 46 minutes once every merged device
+       had the whole model.
      - serious
-     - Bought back without fewer rows, corners or samples: the captures' maximum step 3 ps
-       (the harmonics read 0.05 to 0.08 dB low against 2 ps, on the safe side of every
-       row), the procedure's own capture at 4 ps with 2 periods a code, 15 ns of lead and a
-       3 ns hold in the single-ended top (the same picks within 0.05 dB), 10 ns of lead and
-       8 periods for the single-ended main captures, a 5 ns dwell for the trim bench's
-       reference, 100 ns of start-up, 20 periods of lead in the function deck, a mismatch
-       sample computing its spectrum alone, and the model's driver fit filtered in one pass
-       (83 s to 3 s of CPU a corner, the same cards).
-     - The note Run time, per configuration, in every clean-clone run.
+     - Bought back without fewer rows, corners or samples (the note Run time): the captures
+       step at most 3 ps (the harmonics' leads read 0.05 to 0.08 dB low against 2 ps, on the
+       safe side of every row); the procedure's own capture, the trim bench's reference and
+       the sideband and start-up benches, which compare tones of one capture, 4 ps; the
+       procedure at 2 periods a code, and in the single-ended top 15 ns of lead and a 3 ns
+       hold (the same picks within 0.05 dB at four corners); 10 ns of lead and 8 periods
+       for the single-ended main captures; a 5 ns dwell for the trim bench's reference;
+       100 ns of start-up; 20 periods of lead in the function deck; a mismatch sample that
+       computes its spectrum alone; the model's driver fit filtered in one pass (83 s to
+       3 s of CPU a corner, the same cards).
+     - The clean-clone run at 5a732d6: 22 min 12 s and 142.9 CPU-minutes, the tripler's
+       configuration 70.1 and the differential mode's 62.7 (``diff_ci_budget`` against its
+       own 50 on the pending list).

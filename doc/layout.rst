@@ -27,7 +27,7 @@ tripler_input           16869      197         C1's four tiles in a 2 by 2 squar
                                                the core; R1 and R2 as a mirrored column with
                                                their V1 ends meeting
 tripler_core            2707       449         see Core below
-tripler_core_passives   1619       45          the two 500 fF couplings mirrored about the core's
+tripler_core_passives   1864       49          the two 500 fF couplings mirrored about the core's
                                                centre line, each 20 kohm feed along its plate,
                                                the IOUT divider as a mirrored pair meeting on the
                                                centre line, the four pin ties in rows
@@ -45,7 +45,7 @@ tripler_decap           12450      1445        32 tiles of 200 um (40 fingers of
                                                substrate tap row between pairs
 ======================  =========  ==========  ====================================================
 
-The top places two decoupling blocks, so the drawn leaves take 60,800 um2. The inductor
+The top places two decoupling blocks, so the drawn leaves take 61,000 um2. The inductor
 (1.10 nH) is not drawn; a spiral of that value on the top metals is about 150 um across,
 about 44,000 um2 with its keep-out, which brings the macro near 0.105 mm2 before the wiring
 between blocks. The technique paper's tripler measures 250 by 320 um, 0.08 mm2 without its

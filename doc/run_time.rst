@@ -10,13 +10,45 @@ machine a fifth slower stays within 30 minutes.
 The devices' whole capacitance
 ------------------------------
 
-The clean-clone run of this work is recorded first; the runs that led to it follow.
+The clean-clone run at commit 5a732d6 on 2026-12-24 (8 cores, an empty HOME, nothing else
+running) took 22 min 12 s of wall time and 142.9 CPU-minutes (141.7 user, 1.3 system), within
+the 24 minutes and 150 CPU-minutes, with every merged device at ``pre_layout=1``. The
+tripler's configuration ran on five cores and then the drawn blocks' configurations one
+after another on the same five, beside the differential mode's on three; the differential
+mode's ended last. The verdicts: every block's configuration and the core's SIGNOFF PASS, the
+tripler's and the differential mode's SIGNOFF OPEN, four planted faults caught, 192 tests
+passed and 4 listed misses.
 
-Before the work was bought back, two whole runs of ``make signoff`` in the work tree on this
-machine with the devices' whole capacitance and the re-centred chain, at most eight
-simulations at once, took 46 min 14 s and 290.4 CPU-minutes (every capture at 2 ps, the
-trim's procedure at 3 ps) and 31 min 10 s and 181.2 CPU-minutes (3 ps and the procedure at
-4 ps, with 15 ns and a 3 ns hold, 8-period captures in main). This machine runs the same
+========================  ============  =============  ==========================================
+configuration, 5a732d6    wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   18 min 57 s   70.1           spec 787 s, its two faults 349 s
+tripler_diff              21 min 8 s    62.7           spec 1267 s, on three cores
+tripler_input             23 s          1.4            DRC, LVS, extraction, ``function`` at five
+                                                       corners, the R2-to-VDD fault
+tripler_bias              20 s          1.2
+tripler_core              26 s          1.4            the same, and the crossed-gates fault
+tripler_core_passives     19 s          1.2
+tripler_hpf               21 s          1.3
+tripler_buffer            20 s          1.2
+tripler_decap             24 s          1.5
+========================  ============  =============  ==========================================
+
+The benches' run folders of the same run, from the first to the last file of each, summed over
+corners and samples (wall time, eight simulations at once): in the tripler's configuration
+main 1496 s (5 corners, 10 samples and slow-hot), model 626 s, trim 595 s, pm 433 s, startup
+317 s, function 73 s, stability 5 s; in the differential mode's main 1596 s (5 corners and 10
+samples), imbalance 911 s, trim 477 s, pm 408 s, startup 208 s, code_step 110 s, function 54 s.
+The model bench runs again at every corner under its planted fault, two corners at a time,
+which makes the tripler's last 349 s.
+
+On the way there, three whole runs of ``make signoff`` in the work tree on this machine with
+the devices' whole capacitance and the re-centred chain, at most eight simulations at once,
+took 46 min 14 s and 290.4 CPU-minutes (every capture at 2 ps, the trim's procedure at 3 ps),
+31 min 10 s and 181.2 CPU-minutes (3 ps and the procedure at 4 ps, with 15 ns and a 3 ns hold,
+8-period captures in main) and 25 min 15 s and 159.3 CPU-minutes (the levers below but the
+last changes to the trim bench's reference, the sideband and start-up benches and the
+differential top's procedure and captures). This machine runs the same
 decks slower than the one that made the records below: a block's configuration took 3.6
 CPU-minutes in the first of those runs against 1.4 to 1.8 there, and the differential mode's
 101.5 against 62.5, with cheaper procedures. Per configuration, in the second (development
@@ -36,17 +68,21 @@ The levers, each checked against the figures it moves (failure notes, Run time):
   harmonics at RFOUT read +0.02 (H1), -0.06 (H3) and -0.15 dB (H5) against 2 ps, so the
   third harmonic's leads over H1 and H2 read 0.05 to 0.08 dB low, on the safe side of
   every row that holds them.
-- The procedure's own capture steps at most 4 ps, with 15 ns of lead, a 3 ns hold and 2
-  periods a code in the single-ended top; its scores at the five corners lie within 0.05
-  dB of 4 periods after 25 and 5 ns at 3 ps, about 0.1 dB lower at every code alike, and
-  it picks the same code at four corners (7 in place of 8 at sf_hot, 0.05 dB apart). The
-  trim bench judges every pick against its reference.
-- The single-ended main bench captures 8 periods after 10 ns (the harmonics within 0.04 dB
-  of their level at 55 ns by then, tt at 2.4 GHz and ss_cold at 1.9 GHz); the differential
-  top keeps 25 ns and 16 periods, since near its cut's null H1 moved 0.21 dB between the
-  halves of 8 periods after 15 ns. The sideband bench leads in 15 ns, the function deck 20
-  periods, and the start-up bench runs 100 ns, twice the slowest start-up.
-- The trim bench's reference dwells 5 ns a code in place of 10 ns and captures 8 periods.
+- What compares tones of one capture steps 4 ps: the procedure's own capture, the trim
+  bench's reference (so that both compare the codes alike), the sideband bench and the
+  start-up bench. At 4 ps the procedure's scores sit about 0.1 dB under 3 ps, every code
+  alike within 0.03 dB.
+- The procedure captures 2 periods a code in simulation, and in the single-ended top leads
+  in 15 ns and holds each code 3 ns; its scores at the five corners lie within 0.05 dB of 4
+  periods after 25 and 5 ns, and it picks the same code at four corners (7 in place of 8 at
+  sf_hot, 0.05 dB apart). The differential top keeps 25 ns and 5 ns. The trim bench judges
+  every pick against its reference.
+- The main bench captures 8 periods, after 10 ns in the single-ended top (the harmonics
+  within 0.04 dB of their level at 55 ns by then, tt at 2.4 GHz and ss_cold at 1.9 GHz) and
+  after 25 ns in the differential one, where near its cut's null H1 moved 0.21 dB between the
+  halves after 15 ns. The sideband bench leads in 15 ns, the function deck 20 periods, and
+  the start-up bench runs 100 ns, twice the slowest start-up.
+- The trim bench's reference dwells 5 ns a code in place of 10 ns and captures 4 periods.
 - A mismatch sample computes only the spectrum that its rows read.
 - The model's driver fit filters its lags in one pass (scipy's lfilter, the same
   recursion), 83 s of CPU a corner down to 3 s, with the same cards.
