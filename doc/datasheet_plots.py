@@ -15,6 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from records import between  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from trim_loss import DWELL, PERIODS, PROCEDURE_STEP as STEP  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZE, DPI = (6.4, 4.0), 100          # 640 by 400 pixels
 BEGIN, END = ".. figures: begin", ".. figures: end"
@@ -286,7 +289,8 @@ def trim_codes(context):
     finish(fig, axes, "Fundamental suppression against trim code, 2.2 GHz at +3 dBm",
            f"transistors, {short}, trim bench")
     caption = (f"Fundamental suppression (H3-H1 at RFOUT) at each trim code, 2.2 GHz at +3 dBm in, each code "
-               f"settled 10 ns and captured for 16 periods. The ring marks the code that the procedure picked. "
+               f"settled {DWELL * 1e9:g} ns and captured for {PERIODS} periods, at most {STEP * 1e12:g} ps a step. The ring "
+               f"marks the code that the procedure picked. "
                f"From {netlist}: the trim bench of {run}.")
     return fig, caption
 

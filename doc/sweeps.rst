@@ -3,88 +3,88 @@ Model sweeps
 
 .. model sweeps: begin
 
-Made on 2026-12-23 at commit e52021d by ``signoff sim signoff/tripler.toml model_sweeps --corner tt,ss_cold,ff_cold,sf_hot,fs_hot -j 3 --out build/sweeps/model`` (``make sweeps``). At each corner the model is fitted from block simulations in the same run (every block with transistors extracted, fingers merged back; the passive blocks extracted; the inductor its lumped model), and the trim procedure picks the corner's code on the transistors. Every curve is the model's. The whole tripler (transistors, as the sign-off extracts it) runs beside the model at 13 points of the plotted grid at every corner, at the picked code: -5, 0, +3, +6 and +10 dBm at 2.2 GHz; 1.8, 1.9, 2.4 and 2.5 GHz at +3 dBm; 1.9 and 2.4 GHz at 0 and +6 dBm. Records: doc/sweeps/power.csv, doc/sweeps/code_frequency.csv and doc/sweeps/model_check.csv; plots: doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png.
+Made on 2026-12-24 at commit edf4ee6 by ``signoff sim signoff/tripler.toml model_sweeps --corner tt,ss_cold,ff_cold,sf_hot,fs_hot -j 5 --out build/sweeps/model`` (``make sweeps``). At each corner the model is fitted from block simulations in the same run (every block with transistors extracted, fingers merged back; the passive blocks extracted; the inductor its lumped model), and the trim procedure picks the corner's code on the transistors. Every curve is the model's. The whole tripler (transistors, as the sign-off extracts it) runs beside the model at 13 points of the plotted grid at every corner, at the picked code: -5, 0, +3, +6 and +10 dBm at 2.2 GHz; 1.8, 1.9, 2.4 and 2.5 GHz at +3 dBm; 1.9 and 2.4 GHz at 0 and +6 dBm. Records: doc/sweeps/power.csv, doc/sweeps/code_frequency.csv and doc/sweeps/model_check.csv; plots: doc/img/sweeps_power.png and doc/img/sweeps_code_frequency.png.
 
 =======  ===========  ==================  ===========================  =======================================  =================================  =====================================  ============================
 corner   picked code  H3 at +3 dBm (dBm)  least H3, 1.8-2.5 GHz (dBm)  least fundamental cut, 1.8-2.5 GHz (dB)  code-frequency points under 10 dB  model error, band at 0 to +6 dBm (dB)  model error, whole grid (dB)
 =======  ===========  ==================  ===========================  =======================================  =================================  =====================================  ============================
-tt       8            -0.83               -5.74                        15.20                                    0 of 240                           -0.58                                  -1.12
-ss_cold  12           -3.29               -8.20                        13.72                                    0 of 240                           -1.47                                  -1.47
-ff_cold  8            2.01                -2.19                        15.95                                    0 of 240                           -0.95                                  -1.71
-sf_hot   8            -5.20               -10.39                       13.30                                    0 of 240                           -0.95                                  +7.60
-fs_hot   8            -0.06               -4.06                        14.41                                    0 of 240                           -0.63                                  -2.51
+tt       8            -2.36               -5.77                        11.79                                    0 of 240                           -0.79                                  -0.79
+ss_cold  14           -4.08               -8.09                        10.45                                    14 of 240                          -1.81                                  +3.96
+ff_cold  3            -0.31               -3.06                        12.37                                    0 of 240                           -0.77                                  -1.78
+sf_hot   8            -6.42               -10.72                       11.51                                    0 of 240                           -1.65                                  +6.86
+fs_hot   8            -1.72               -4.11                        10.55                                    2 of 240                           -0.66                                  -1.64
 =======  ===========  ==================  ===========================  =======================================  =================================  =====================================  ============================
 
-The model against the whole tripler at the check points. In the band from 0 to +6 dBm its third harmonic is outside the 1 dB target: -1.47 dB at worst (ss_cold, 1.90 GHz, +0 dBm). Over the whole grid the worst is +7.60 dB (sf_hot, 2.20 GHz, -5 dBm):
+The model against the whole tripler at the check points. In the band from 0 to +6 dBm its third harmonic is outside the 1 dB target: -1.81 dB at worst (ss_cold, 1.90 GHz, +0 dBm). Over the whole grid the worst is +6.86 dB (sf_hot, 2.20 GHz, -5 dBm):
 
 =======  ===========  ===========  ====  ====================  ==============  ===========================  ======================  ================
 corner   input (GHz)  input (dBm)  code  H3 transistors (dBm)  H3 model (dBm)  model less transistors (dB)  H3-H1 transistors (dB)  H3-H1 model (dB)
 =======  ===========  ===========  ====  ====================  ==============  ===========================  ======================  ================
-tt       2.20         -5           8     -7.270                -8.390          -1.12                        5.321                   4.897
-tt       2.20         +0           8     -1.737                -2.087          -0.35                        14.260                  13.960
-tt       2.20         +3           8     -0.701                -0.828          -0.13                        18.468                  19.019
-tt       2.20         +6           8     -0.770                -0.830          -0.06                        21.570                  22.822
-tt       2.20         +10          8     -1.628                -1.690          -0.06                        23.443                  26.692
-tt       1.80         +3           8     -5.150                -5.740          -0.59                        15.155                  15.193
-tt       1.90         +3           8     -3.775                -4.287          -0.51                        16.262                  16.183
-tt       2.40         +3           8     -0.538                -0.634          -0.10                        16.804                  17.912
-tt       2.50         +3           8     -1.100                -1.273          -0.17                        15.055                  16.235
-tt       1.90         +0           8     -4.534                -5.077          -0.54                        12.825                  12.144
-tt       1.90         +6           8     -4.111                -4.693          -0.58                        19.163                  19.391
-tt       2.40         +0           8     -1.816                -2.217          -0.40                        12.551                  12.747
-tt       2.40         +6           8     -0.459                -0.474          -0.01                        19.463                  21.073
-ss_cold  2.20         -5           12    -18.239               -16.897         +1.34                        0.078                   1.368
-ss_cold  2.20         +0           12    -5.337                -6.678          -1.34                        12.680                  11.088
-ss_cold  2.20         +3           12    -3.235                -3.285          -0.05                        16.881                  16.870
-ss_cold  2.20         +6           12    -2.608                -2.691          -0.08                        19.645                  21.975
-ss_cold  2.20         +10          12    -2.939                -1.955          +0.98                        21.735                  29.004
-ss_cold  1.80         +3           12    -7.880                -8.196          -0.32                        14.006                  13.716
-ss_cold  1.90         +3           12    -6.565                -6.898          -0.33                        14.874                  14.426
-ss_cold  2.40         +3           12    -2.571                -2.674          -0.10                        15.992                  16.526
-ss_cold  2.50         +3           12    -3.041                -3.386          -0.34                        14.485                  15.028
-ss_cold  1.90         +0           12    -8.601                -10.072         -1.47                        10.967                  8.915
-ss_cold  1.90         +6           12    -6.378                -6.803          -0.42                        16.803                  18.755
-ss_cold  2.40         +0           12    -4.781                -6.136          -1.35                        11.709                  10.989
-ss_cold  2.40         +6           12    -1.697                -1.952          -0.26                        19.199                  21.339
-ff_cold  2.20         -5           8     -0.459                -2.167          -1.71                        9.272                   7.724
-ff_cold  2.20         +0           8     2.104                 1.736           -0.37                        17.269                  16.733
-ff_cold  2.20         +3           8     2.489                 2.012           -0.48                        21.551                  21.138
-ff_cold  2.20         +6           8     2.189                 1.708           -0.48                        25.110                  25.034
-ff_cold  2.20         +10          8     1.094                 0.424           -0.67                        26.857                  27.975
-ff_cold  1.80         +3           8     -1.410                -2.194          -0.78                        16.738                  15.951
-ff_cold  1.90         +3           8     -0.047                -0.725          -0.68                        18.114                  17.325
-ff_cold  2.40         +3           8     2.087                 1.600           -0.49                        17.795                  18.183
-ff_cold  2.50         +3           8     1.367                 0.945           -0.42                        15.180                  16.060
-ff_cold  1.90         +0           8     -0.320                -0.606          -0.29                        14.814                  14.409
-ff_cold  1.90         +6           8     -0.512                -1.462          -0.95                        21.228                  20.396
-ff_cold  2.40         +0           8     1.586                 1.034           -0.55                        14.251                  14.024
-ff_cold  2.40         +6           8     1.831                 1.487           -0.34                        19.775                  20.485
-sf_hot   2.20         -5           8     -25.503               -17.899         +7.60                        -4.620                  1.107
-sf_hot   2.20         +0           8     -7.271                -7.754          -0.48                        12.477                  11.428
-sf_hot   2.20         +3           8     -5.152                -5.204          -0.05                        17.585                  16.671
-sf_hot   2.20         +6           8     -4.734                -4.867          -0.13                        21.125                  20.823
-sf_hot   2.20         +10          8     -5.206                -5.761          -0.56                        22.916                  24.783
-sf_hot   1.80         +3           8     -9.946                -10.395         -0.45                        14.598                  13.303
-sf_hot   1.90         +3           8     -8.647                -9.013          -0.37                        15.763                  14.126
-sf_hot   2.40         +3           8     -4.273                -4.188          +0.09                        16.204                  16.783
-sf_hot   2.50         +3           8     -4.538                -4.541          -0.00                        14.733                  15.722
-sf_hot   1.90         +0           8     -10.318               -11.272         -0.95                        11.290                  9.378
-sf_hot   1.90         +6           8     -8.532                -9.043          -0.51                        19.360                  17.685
-sf_hot   2.40         +0           8     -6.714                -6.890          -0.18                        11.146                  11.460
-sf_hot   2.40         +6           8     -3.695                -3.666          +0.03                        19.432                  21.007
-fs_hot   2.20         -5           8     -5.387                -7.893          -2.51                        4.967                   2.906
-fs_hot   2.20         +0           8     -0.813                -1.133          -0.32                        12.956                  12.652
-fs_hot   2.20         +3           8     0.056                 -0.064          -0.12                        17.348                  17.472
-fs_hot   2.20         +6           8     -0.011                -0.083          -0.07                        20.941                  20.773
-fs_hot   2.20         +10          8     -0.892                -0.465          +0.43                        22.903                  24.422
-fs_hot   1.80         +3           8     -3.428                -4.063          -0.64                        14.744                  14.412
-fs_hot   1.90         +3           8     -2.221                -2.754          -0.53                        15.602                  15.367
-fs_hot   2.40         +3           8     -0.172                -0.126          +0.05                        15.402                  16.032
-fs_hot   2.50         +3           8     -0.744                -0.663          +0.08                        13.747                  14.546
-fs_hot   1.90         +0           8     -2.862                -3.394          -0.53                        11.722                  11.580
-fs_hot   1.90         +6           8     -2.508                -3.138          -0.63                        19.199                  18.358
-fs_hot   2.40         +0           8     -1.241                -1.507          -0.27                        11.254                  11.045
-fs_hot   2.40         +6           8     -0.094                0.023           +0.12                        18.326                  18.746
+tt       2.20         -5           8     -10.928               -11.649         -0.72                        2.741                   2.722
+tt       2.20         +0           8     -3.876                -4.355          -0.48                        12.015                  11.780
+tt       2.20         +3           8     -2.196                -2.363          -0.17                        16.426                  16.882
+tt       2.20         +6           8     -1.875                -1.756          +0.12                        19.369                  20.493
+tt       2.20         +10          8     -2.379                -2.074          +0.30                        20.953                  23.957
+tt       1.80         +3           8     -5.106                -5.774          -0.67                        16.288                  15.766
+tt       1.90         +3           8     -3.783                -4.364          -0.58                        17.118                  16.633
+tt       2.40         +3           8     -3.628                -3.813          -0.18                        12.934                  13.735
+tt       2.50         +3           8     -4.638                -4.947          -0.31                        11.015                  11.796
+tt       1.90         +0           8     -5.042                -5.833          -0.79                        13.116                  12.090
+tt       1.90         +6           8     -3.740                -4.157          -0.42                        20.197                  20.149
+tt       2.40         +0           8     -5.672                -6.192          -0.52                        8.438                   8.592
+tt       2.40         +6           8     -3.061                -3.005          +0.06                        16.007                  17.022
+ss_cold  2.20         -5           14    -22.561               -18.604         +3.96                        -2.918                  0.466
+ss_cold  2.20         +0           14    -6.347                -7.862          -1.51                        11.359                  9.981
+ss_cold  2.20         +3           14    -4.077                -4.079          -0.00                        15.396                  15.463
+ss_cold  2.20         +6           14    -2.864                -3.027          -0.16                        18.812                  20.203
+ss_cold  2.20         +10          14    -2.727                -2.413          +0.31                        20.848                  24.897
+ss_cold  1.80         +3           14    -7.544                -8.094          -0.55                        14.716                  13.592
+ss_cold  1.90         +3           14    -6.220                -6.710          -0.49                        15.459                  14.383
+ss_cold  2.40         +3           14    -5.408                -5.615          -0.21                        11.945                  12.491
+ss_cold  2.50         +3           14    -6.530                -6.951          -0.42                        9.840                   10.453
+ss_cold  1.90         +0           14    -8.371                -10.179         -1.81                        11.418                  9.013
+ss_cold  1.90         +6           14    -5.439                -5.926          -0.49                        18.053                  19.009
+ss_cold  2.40         +0           14    -7.917                -9.670          -1.75                        8.090                   7.293
+ss_cold  2.40         +6           14    -3.815                -4.520          -0.70                        15.957                  16.389
+ff_cold  2.20         -5           3     -5.301                -7.080          -1.78                        5.412                   4.493
+ff_cold  2.20         +0           3     -0.753                -1.216          -0.46                        13.573                  13.588
+ff_cold  2.20         +3           3     0.078                 -0.306          -0.38                        17.603                  18.095
+ff_cold  2.20         +6           3     -0.022                -0.347          -0.33                        20.461                  21.181
+ff_cold  2.20         +10          3     -0.948                -0.631          +0.32                        21.353                  22.825
+ff_cold  1.80         +3           3     -2.294                -3.063          -0.77                        18.219                  17.233
+ff_cold  1.90         +3           3     -0.938                -1.628          -0.69                        19.290                  18.450
+ff_cold  2.40         +3           3     -1.707                -1.935          -0.23                        13.309                  14.321
+ff_cold  2.50         +3           3     -2.743                -2.962          -0.22                        11.363                  12.401
+ff_cold  1.90         +0           3     -1.528                -2.074          -0.55                        15.155                  14.512
+ff_cold  1.90         +6           3     -1.238                -2.007          -0.77                        23.132                  22.079
+ff_cold  2.40         +0           3     -2.768                -3.207          -0.44                        9.493                   9.842
+ff_cold  2.40         +6           3     -1.631                -1.819          -0.19                        16.161                  17.103
+sf_hot   2.20         -5           8     -29.741               -22.881         +6.86                        -4.182                  -1.680
+sf_hot   2.20         +0           8     -9.374                -10.204         -0.83                        10.410                  9.774
+sf_hot   2.20         +3           8     -6.333                -6.415          -0.08                        15.833                  15.395
+sf_hot   2.20         +6           8     -5.390                -5.497          -0.11                        19.429                  19.672
+sf_hot   2.20         +10          8     -5.366                -5.887          -0.52                        21.454                  23.470
+sf_hot   1.80         +3           8     -10.196               -10.725         -0.53                        15.501                  13.329
+sf_hot   1.90         +3           8     -8.857                -9.317          -0.46                        16.220                  14.137
+sf_hot   2.40         +3           8     -7.087                -7.240          -0.15                        12.832                  13.282
+sf_hot   2.50         +3           8     -7.999                -8.344          -0.35                        10.981                  11.516
+sf_hot   1.90         +0           8     -11.247               -12.898         -1.65                        10.918                  8.687
+sf_hot   1.90         +6           8     -8.240                -8.638          -0.40                        20.173                  18.134
+sf_hot   2.40         +0           8     -10.675               -11.143         -0.47                        7.446                   7.824
+sf_hot   2.40         +6           8     -5.885                -6.197          -0.31                        16.432                  17.392
+fs_hot   2.20         -5           8     -9.829                -11.473         -1.64                        1.885                   0.693
+fs_hot   2.20         +0           8     -3.136                -3.454          -0.32                        10.616                  10.347
+fs_hot   2.20         +3           8     -1.774                -1.722          +0.05                        14.823                  15.167
+fs_hot   2.20         +6           8     -1.496                -1.321          +0.17                        18.038                  18.263
+fs_hot   2.20         +10          8     -2.042                -0.821          +1.22                        19.949                  21.157
+fs_hot   1.80         +3           8     -3.511                -4.111          -0.60                        15.406                  15.027
+fs_hot   1.90         +3           8     -2.463                -2.937          -0.47                        16.050                  15.726
+fs_hot   2.40         +3           8     -3.186                -3.006          +0.18                        11.554                  12.255
+fs_hot   2.50         +3           8     -4.073                -3.933          +0.14                        9.812                   10.555
+fs_hot   1.90         +0           8     -3.483                -4.145          -0.66                        11.960                  11.484
+fs_hot   1.90         +6           8     -2.438                -2.912          -0.47                        19.680                  18.818
+fs_hot   2.40         +0           8     -4.840                -5.116          -0.28                        7.420                   7.340
+fs_hot   2.40         +6           8     -2.683                -2.395          +0.29                        14.722                  15.191
 =======  ===========  ===========  ====  ====================  ==============  ===========================  ======================  ================
 
 .. model sweeps: end
