@@ -441,8 +441,8 @@ for the first cut, on the schematic.
      - moderate
      - At most eight simulations at once: ``make signoff`` runs the tripler's configuration
        and then the blocks' on five cores, the differential mode's on three, each timed.
-     - The note Run time, per configuration: the clean-clone run at 5a732d6 took 22 min 12 s
-       and 142.9 CPU-minutes.
+     - The note Run time, per configuration: the clean-clone runs at 5a732d6 and 09445c5 took
+       22 min 12 s and 142.9 CPU-minutes, and 21 min 15 s and 134.5.
    * - K2
      - The filter alone cannot buy both margins back at ``pre_layout=1``: each dB of
        fundamental at 2.4 GHz costs about 0.85 dB of H3 at 1.9 GHz.
@@ -469,6 +469,6 @@ for the first cut, on the schematic.
        100 ns of start-up; 20 periods of lead in the function deck; a mismatch sample that
        computes its spectrum alone; the model's driver fit filtered in one pass (83 s to
        3 s of CPU a corner, the same cards).
-     - The clean-clone run at 5a732d6: 22 min 12 s and 142.9 CPU-minutes, the tripler's
-       configuration 70.1 and the differential mode's 62.7 (``diff_ci_budget`` against its
-       own 50 on the pending list).
+     - The clean-clone runs at 5a732d6 and 09445c5: 22 min 12 s and 142.9 CPU-minutes, and
+       21 min 15 s and 134.5; the tripler's configuration 70.1 and 63.3, the differential
+       mode's 62.7 and 60.5 (``diff_ci_budget`` against its own 50 on the pending list).

@@ -295,8 +295,8 @@ return loss fell about 1 dB (11.08 dB at ff_cold) and the least H3 stayed near -
 Cause: the outer gates carry about 95 fF (P) and 45 fF (N) more, so the couplings' divider
 lost 18% and 11% of their swing, and the drivers' delay grew by about 10 ps, 8 to 9 degrees of
 skew at 2.4 GHz; the combiner's own cut at 2.4 GHz, tt, fell from -2.8 to -7.5 dB. The
-figures below are from development runs of ``main`` (procedure, three 16-period captures) and
-of its captures at code 8 alone, every block extracted, not kept.
+figures below are from development runs of ``main`` (the procedure and three captures, as the
+bench then stood) and of its captures at code 8 alone, every block extracted, not kept.
 
 - Outer couplings 400, 450 and 500 fF at 1.15 nH, code 8: the fundamental at 2.4 GHz rose
   from 9.44 to 10.32, 10.53 and 10.90 dB at fs_hot and from 10.88 to 11.70, 11.91 and 12.22 dB
@@ -325,7 +325,8 @@ each on top of the 500 fF couplings:
   core, whose layout script draws the present sizes only: drivers 1.3 times wider left two
   V1 gates unconnected, and bits 1.5 times wider shorted IOUT to VDD (LVS, not kept).
 
-``margin_fundamental`` stays on the pending list with 11.78 dB, the best of the kept design.
+``margin_fundamental`` stays on the pending list with 11.55 dB at fs_hot, the kept design in the
+clean-clone run at 5a732d6 (11.78 dB in the development runs, every capture at 2 ps).
 
 **The trim's centre at ss_cold.** With ``pre_layout=1`` the trim bench's best code at ss_cold
 is 15 (the suppression rises from 13.95 dB at code 0 to 15.27 at 7 and 15.49 at 15, 500 fF and
@@ -341,7 +342,7 @@ bench at ss_cold and ff_cold (development runs, every block extracted, not kept)
   many fingers a bit), which spans 10 to 28 units over codes 3 to 12: best codes 7 and 3,
   and the trim now moves the suppression by 5.4 dB at ss_cold and 2.0 dB at ff_cold. Not
   kept: the drivers' gates on V1 grow from 23 to 34 units whatever the code, so the return
-  loss at the picked code fell to 9.97 dB (sf_hot, driven) and 10.05 dB (ff_cold), under the
+  loss at the picked code fell to 9.97 dB (sf_hot, driven) and 10.05 dB (ff_cold, small signal), under the
   specification's 10 dB, and the fundamental to 12.37 dB at sf_hot.
 
 ``trim_centre`` stays on the pending list with best code 15 at ss_cold. The binding row on

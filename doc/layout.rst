@@ -84,7 +84,7 @@ the core the outer gates' capacitance grows by about 95 fF (P) and 45 fF (N), wh
 swing at 2.4 GHz, tt, from 288 and 317 mV to 235 and 281 mV, and the drivers' delay grows by
 about 10 ps. The combiner's own cut at 2.4 GHz fell from -2.8 to -7.5 dB and the fundamental
 from 16.8 to 10.8 dB below H3 (code 8, tt, 2.4 GHz; development runs of the ``main`` bench's
-captures, not kept). The note on the failures (The devices' whole capacitance) gives the
+captures, not kept). The failure notes (The devices' whole capacitance) give the
 re-centring. One decoupling block extracts to 78.6 pF against 80.5 pF on the schematic, and
 its in-band impedance rises from 0.78 to 0.80 ohm.
 

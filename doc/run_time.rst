@@ -34,7 +34,26 @@ tripler_buffer            20 s          1.2
 tripler_decap             24 s          1.5
 ========================  ============  =============  ==========================================
 
-The benches' run folders of the same run, from the first to the last file of each, summed over
+A second clean-clone run, at commit 09445c5 on 2026-12-24 (changes since 5a732d6: records,
+the datasheet's and the sweeps' scripts and the model sweeps' records; nothing that CI
+simulates), took 21 min 15 s and 134.5 CPU-minutes (133.3 user, 1.2 system), nothing else
+running, with the same verdicts and the same results table.
+
+========================  ============  =============  ==========================================
+configuration, 09445c5    wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   17 min 53 s   63.3           spec 699 s, its two faults 373 s
+tripler_diff              20 min 27 s   60.5           spec 1226 s, on three cores
+tripler_input             27 s          1.5
+tripler_bias              24 s          1.3
+tripler_core              32 s          1.6
+tripler_core_passives     22 s          1.3
+tripler_hpf               20 s          1.3
+tripler_buffer            21 s          1.3
+tripler_decap             25 s          1.6
+========================  ============  =============  ==========================================
+
+The benches' run folders of the first run, from the first to the last file of each, summed over
 corners and samples (wall time, eight simulations at once): in the tripler's configuration
 main 1496 s (5 corners, 10 samples and slow-hot), model 626 s, trim 595 s, pm 433 s, startup
 317 s, function 73 s, stability 5 s; in the differential mode's main 1596 s (5 corners and 10
