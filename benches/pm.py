@@ -12,7 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tripler.capture import CAPTURE, add_top_argument, bench_main, pins, run_ngspice, top_saves, write_deck
+from tripler.capture import (CAPTURE, COMPARISON_STEP, add_top_argument, bench_main, pins, run_ngspice, top_saves,
+                             write_deck)
 from tripler.harmonics import read_wrdata
 from tripler.measure import phasors, sideband_dbc
 from tripler.trim import trim_on_ngspice
@@ -43,8 +44,8 @@ def main():
 
     deck = folder / "pm.sp"
     saves = top_saves(("v(RFIN)", "v(RFOUT)"), top)
-    # the growth compares sidebands with their own carriers, which a coarser step damps alike
-    write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=modulated, top=top, max_step=4e-12)
+    write_deck(deck, SETTLE + WINDOW + 20e-12, code, CARRIER, saves=saves, source=modulated, top=top,
+               max_step=COMPARISON_STEP)
     run_ngspice(deck, folder / "pm.log", outputs=[CAPTURE])
     waves = {}
     for index, name in enumerate(saves):

@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from startup_post import settle_ns
-from tripler.capture import CAPTURE, add_top_argument, bench_main, run_ngspice, write_deck
+from tripler.capture import CAPTURE, COMPARISON_STEP, add_top_argument, bench_main, run_ngspice, write_deck
 
 F0 = 2.2e9
 CODE = 8
@@ -26,8 +26,7 @@ def main():
     top = parser.parse_args().top
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "startup.sp"
-    # the settling compares the tone with its own final level, which a coarser step damps alike
-    write_deck(deck, STOP, CODE, F0, saves=("v(RFOUT)", "v(VDD)"), top=top, ramp=RAMP, max_step=4e-12)
+    write_deck(deck, STOP, CODE, F0, saves=("v(RFOUT)", "v(VDD)"), top=top, ramp=RAMP, max_step=COMPARISON_STEP)
     run_ngspice(deck, folder / "startup.log", outputs=[CAPTURE])
     print(f"settle_ns = {settle_ns(folder / CAPTURE, float(os.environ['SIGNOFF_VDD'])):.2f}")
 

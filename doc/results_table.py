@@ -102,9 +102,10 @@ def beside(table, other, label):
     header = cells(lines[0])
     if header[:3] != ["Row", "Limit", "Worst"] or "Where" not in header:
         sys.exit(f"results_table: the results table's columns are {header}")
+    other_lines = other.splitlines()
     found = {}
-    for line in other.splitlines()[2:]:
-        row = dict(zip(cells(other.splitlines()[0]), cells(line)))
+    for line in other_lines[2:]:
+        row = dict(zip(cells(other_lines[0]), cells(line)))
         found[row["Row"]] = (row["Worst"], row["Where"])
     where = header.index("Where")
     out = ["| " + " | ".join(header[:where + 1] + [f"Worst, {label}", f"Where, {label}"] + header[where + 1:]) + " |",

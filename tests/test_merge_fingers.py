@@ -9,9 +9,10 @@ from conftest import CASES
 SCRIPT = Path(__file__).resolve().parent.parent / "layout/merge_fingers.py"
 
 
-def merge(source, tmp_path):
+def merge(source, tmp_path, *options):
     merged = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(merged)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(merged), *options],
+                            capture_output=True, text=True)
     return result, merged
 
 
@@ -88,9 +89,7 @@ def test_merged_devices_keep_the_whole_device_model(merged):
 
 
 def test_merged_devices_as_magic_wrote_them_on_request(tmp_path):
-    merged = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "fingers.spice"), str(merged), "--pre-layout", "0"],
-                            capture_output=True, text=True)
+    result, merged = merge(CASES / "fingers.spice", tmp_path, "--pre-layout", "0")
     assert result.returncode == 0, result.stderr
     assert {size["pre_layout"] for _, _, size in devices(merged).values()} == {"0"}
 

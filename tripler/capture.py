@@ -24,8 +24,11 @@ FAILURE = re.compile(r"error|doAnalyses|timestep too small", re.IGNORECASE)
 # The transient's largest step, 50 points a period of the third harmonic. Against 2 ps it reads
 # every harmonic a little low, most the highest (at tt, 2.2 GHz: H1 +0.02, H3 -0.06, H5 -0.15
 # dB), so the third harmonic's leads over H1 and H2 read 0.05 to 0.08 dB low, and it takes 43%
-# less time; the procedure picks the same code at every corner
+# less time
 MAX_STEP = 3e-12
+# What compares the tones of one capture with each other (the procedure's codes, sidebands with
+# their carrier, a tone with its own final level) steps at most 4 ps, which damps them alike
+COMPARISON_STEP = 4e-12
 
 
 class SimulationError(RuntimeError):

@@ -5,6 +5,7 @@ import math
 import sys
 from dataclasses import dataclass
 
+from .capture import COMPARISON_STEP
 from .harmonics import extract
 
 CODES = range(16)
@@ -17,12 +18,12 @@ HOLD = 3e-9                 # each code before its capture: the nodes that a cod
 # Lead, hold and periods of each top in simulation. The differential top's inner gates settle
 # through their feeds, so it keeps its own lead and hold
 SCHEDULES = {"tripler": (LEAD, HOLD, PERIODS), "tripler_diff": (25e-9, 5e-9, PERIODS)}
-# The procedure's own capture in simulation steps at most 4 ps, where the benches' captures take
+# The procedure's own capture in simulation steps at most 4 ps, where the benches' spectra take
 # 3 ps: its scores sit about 0.1 dB lower at every code and corner, each code alike within 0.03
 # dB. With 2 periods a code, 15 ns of lead and a 3 ns hold its scores lie within 0.05 dB of 4
 # periods after 25 and 5 ns, and it picks the same code at four corners; at sf_hot it picks 7
 # where codes 7 and 8 lie 0.05 dB apart
-PROCEDURE_STEP = 4e-12
+PROCEDURE_STEP = COMPARISON_STEP
 
 
 class TrimError(RuntimeError):
