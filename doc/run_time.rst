@@ -53,6 +53,26 @@ tripler_buffer            21 s          1.3
 tripler_decap             25 s          1.6
 ========================  ============  =============  ==========================================
 
+A third clean-clone run, at commit 930105a on 2026-12-24 (changes since 09445c5: one
+constant for the 4 ps step in place of three, the same decks; the pending list's reasons;
+records), took 21 min 48 s and 141.8 CPU-minutes (140.5 user, 1.2 system), nothing else
+running, with the same verdicts and the same results table; its last signoff line reads
+``SIGNOFF OPEN tripler (not signed off): 2 passed; open: spec``.
+
+========================  ============  =============  ==========================================
+configuration, 930105a    wall time     CPU-minutes    what
+========================  ============  =============  ==========================================
+tripler                   18 min 55 s   70.2           spec 809 s, its two faults 325 s
+tripler_diff              20 min 59 s   62.4           spec 1258 s, on three cores
+tripler_input             24 s          1.3
+tripler_bias              20 s          1.2
+tripler_core              22 s          1.3
+tripler_core_passives     18 s          1.1
+tripler_hpf               19 s          1.2
+tripler_buffer            18 s          1.1
+tripler_decap             21 s          1.3
+========================  ============  =============  ==========================================
+
 The benches' run folders of the first run, from the first to the last file of each, summed over
 corners and samples (wall time, eight simulations at once): in the tripler's configuration
 main 1496 s (5 corners, 10 samples and slow-hot), model 626 s, trim 595 s, pm 433 s, startup
